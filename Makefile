@@ -1,0 +1,35 @@
+CELLS := int1 g2 g2bias int2 comparator phasegen
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+XIN ?= 0
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+NETLISTS := $(CELLS:%=build/schematic/%.spice)
+
+.PHONY: all netlist sim test clean FORCE
+.PRECIOUS: build/bench/%/$(CORNER)/run.sp
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/schematic/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $*.spice $<
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# BLOCK BENCHES (one corner, one run folder)
+build/bench/%/$(CORNER)/run.sp: benches/%.sp $(patsubst xschem/%.sch,build/schematic/%.spice,$(wildcard xschem/*.sch)) FORCE
+	@mkdir -p $(@D)
+	$(PYTHON) -m penny_gauge.deck $< --corner $(CORNER) $(BENCH_ARGS) $(patsubst xschem/%.sch,--netlist build/schematic/%.spice,$(wildcard xschem/*.sch)) -o $@
+
+bench-%: build/bench/%/$(CORNER)/run.sp
+	cd $(<D) && { ngspice -b run.sp > run.log 2>&1; tail -n 30 run.log; }
+
+clean:
+	rm -rf build
+
+FORCE:

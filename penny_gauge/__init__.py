@@ -1,0 +1,1 @@
+"""penny-gauge measurement and simulation helpers."""

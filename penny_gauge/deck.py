@@ -1,0 +1,82 @@
+"""Compose a runnable ngspice deck for one corner of the locked corner table."""
+
+import argparse
+import os
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "penny_gauge.limits.toml"
+LEVEL = {"high": "high", "low": "low", None: "nom"}
+RESCAP = {"high": "high", "low": "low", None: "typical"}
+
+
+def corner_table(path=LIMITS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner, vdd=None, temp=None, seed=1):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not pdk.is_dir():
+        raise SystemExit(f"PDK models not found at {pdk}")
+    process = corner["process"]
+    res, cap = corner.get("res"), corner.get("cap")
+    lines = [f"* {corner['name']} corner"]
+    lines += [f".param {name}={value}" for name, value in
+              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+               ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    includes = [f"continuous/parameters_fet_{process}.spice",
+                f"continuous/parameters_res_{LEVEL[res]}.spice",
+                f"continuous/parameters_cap_{LEVEL[cap]}.spice"]
+    includes += [f"continuous/models_{kind}.spice"
+                 for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                 f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
+                 f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
+    lines += [f".include {pdk / name}" for name in includes]
+    lines.append(f".option seed={seed}")
+    lines.append(f".temp {corner['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={corner['vdd'] if vdd is None else vdd}")
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, corner_name, vdd=None, temp=None, params=(), netlists=()):
+    corners = corner_table()
+    if corner_name not in corners:
+        raise SystemExit(f"unknown corner {corner_name}; known: {', '.join(corners)}")
+    text = pathlib.Path(deck).read_text().splitlines()
+    if not text:
+        raise SystemExit(f"{deck} is empty")
+    body = []
+    for line in text[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include" and not pathlib.Path(words[1]).is_absolute():
+            line = f".include {ROOT / words[1]}"
+        body.append(line)
+    out = [text[0], header(corners[corner_name], vdd, temp)]
+    out += [f".param {item}" for item in params]
+    out += [f".include {pathlib.Path(path).resolve()}" for path in netlists]
+    out += body
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--param", action="append", default=[], help="name=value")
+    parser.add_argument("--netlist", action="append", default=[])
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    text = compose(args.deck, args.corner, args.vdd, args.temp, args.param, args.netlist)
+    pathlib.Path(args.output).write_text(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
