@@ -29,6 +29,23 @@ build/bench/%/$(CORNER)/run.sp: benches/%.sp $(patsubst xschem/%.sch,build/schem
 bench-%: build/bench/%/$(CORNER)/run.sp
 	cd $(<D) && { ngspice -b run.sp > run.log 2>&1; tail -n 30 run.log; }
 
+# WHOLE MODULATOR AT ONE CORNER
+SIM_DIR := build/sim/$(CORNER)_$(VDD)V_$(TEMP)C_x$(XIN)
+
+sim: $(NETLISTS)
+	@mkdir -p $(SIM_DIR)
+	$(PYTHON) -m penny_gauge.deck benches/modulator.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) \
+		--param xin=$(XIN) $(NETLISTS:%=--netlist %) -o $(SIM_DIR)/run.sp
+	cd $(SIM_DIR) && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	@grep -h -E '^(power_uw|Error)' $(SIM_DIR)/run.log
+	$(PYTHON) -m penny_gauge.measure density $(SIM_DIR)/bitstream.txt --clocks 256
+	@echo "bitstream: $(SIM_DIR)/bitstream.txt"
+
+# TESTS AND SIGN-OFF
+test: $(NETLISTS)
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/penny_gauge.toml
+
 clean:
 	rm -rf build
 

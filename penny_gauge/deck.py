@@ -57,10 +57,14 @@ def compose(deck, corner_name, vdd=None, temp=None, params=(), netlists=()):
         if words and words[0].lower() == ".include" and not pathlib.Path(words[1]).is_absolute():
             line = f".include {ROOT / words[1]}"
         body.append(line)
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
     out = [text[0], header(corners[corner_name], vdd, temp)]
-    out += [f".param {item}" for item in params]
     out += [f".include {pathlib.Path(path).resolve()}" for path in netlists]
     out += body
+    # Overrides go last, because the last definition of a parameter is the one used
+    out += [f".param {item}" for item in params]
+    out.append(".end")
     return "\n".join(out) + "\n"
 
 

@@ -11,19 +11,19 @@ C {devices/opin.sym} 0 150 0 0 {name=p4 lab=OUTN}
 C {devices/iopin.sym} 0 200 0 0 {name=p5 lab=VBN}
 C {devices/iopin.sym} 0 250 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 0 300 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MINP L=6 W=1.6 nf=1 mult=1 ad="'1.6*0.29'" pd="'2*(1.6+0.29)'" as="'1.6*0.29'" ps="'2*(1.6+0.29)'" nrd="'0.29/1.6'" nrs="'0.29/1.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MINP L=6 W=1.6 nf=1 mult=1 ad="'1.6*0.29'" pd="'2*(1.6+0.29)'" as="'1.6*0.29'" ps="'2*(1.6+0.29)'" nrd="'0.29/1.6'" nrs="'0.29/1.6'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l1 lab=OUTN}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l4 lab=VSS}
 T {WL for offset sigma < 2 mV} 340 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MINN L=6 W=1.6 nf=1 mult=1 ad="'1.6*0.29'" pd="'2*(1.6+0.29)'" as="'1.6*0.29'" ps="'2*(1.6+0.29)'" nrd="'0.29/1.6'" nrs="'0.29/1.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MINN L=6 W=1.6 nf=1 mult=1 ad="'1.6*0.29'" pd="'2*(1.6+0.29)'" as="'1.6*0.29'" ps="'2*(1.6+0.29)'" nrd="'0.29/1.6'" nrs="'0.29/1.6'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l5 lab=OUTP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l8 lab=VSS}
 T {same as MINP} 740 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MTAIL L=6 W=3.2 nf=1 mult=1 ad="'3.2*0.29'" pd="'2*(3.2+0.29)'" as="'3.2*0.29'" ps="'2*(3.2+0.29)'" nrd="'0.29/3.2'" nrs="'0.29/3.2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MTAIL L=6 W=3.2 nf=1 mult=1 ad="'3.2*0.29'" pd="'2*(3.2+0.29)'" as="'3.2*0.29'" ps="'2*(3.2+0.29)'" nrd="'0.29/3.2'" nrs="'0.29/3.2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l9 lab=TAIL}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l11 lab=VSS}

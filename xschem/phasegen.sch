@@ -75,30 +75,30 @@ C {devices/lab_pin.sym} 2980 200 0 0 {name=l38 lab=fb2}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=l40 lab=VSS}
 T {W=0.84 drives m stage} 2940 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=M11 L=0.6 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 170 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=l42 lab=n1}
 C {devices/lab_pin.sym} 3320 230 0 1 {name=l43 lab=e1}
 C {devices/lab_pin.sym} 3320 200 0 1 {name=l44 lab=VDD}
-T {delays PH behind PHD on the fall} 3240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 3240 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=M12 L=0.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l45 lab=e1}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l46 lab=n1}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l48 lab=VSS}
-T {delays PH behind PHD on the fall} 3540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 3540 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M13 L=0.6 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l50 lab=e1}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l51 lab=e1b}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l52 lab=VDD}
-T {delays PH behind PHD on the fall} 240 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 240 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M14 L=0.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l53 lab=e1b}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l54 lab=e1}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l56 lab=VSS}
-T {delays PH behind PHD on the fall} 540 545 0 0 0.2 0.2 {}
+T {L=0.6 holds PH behind PHD on the fall} 540 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l58 lab=e1b}
@@ -153,18 +153,18 @@ C {devices/lab_pin.sym} 3280 500 0 0 {name=l90 lab=PH1B}
 C {devices/lab_pin.sym} 3320 530 0 1 {name=l91 lab=fb1_a}
 C {devices/lab_pin.sym} 3320 500 0 1 {name=l92 lab=VDD}
 T {fast rise} 3240 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M24 L=1.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M24 L=1.5 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 470 0 1 {name=l93 lab=fb1_a}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l94 lab=PH1B}
 C {devices/lab_pin.sym} 3620 530 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 3620 500 0 1 {name=l96 lab=VSS}
-T {L=1.6 slow fall sets t_no} 3540 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M25 L=1.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1.5 slow fall sets t_no} 3540 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M25 L=1.5 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l98 lab=fb1_a}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l99 lab=fb1}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l100 lab=VDD}
-T {L=1.6 slow rise sets t_no} 240 845 0 0 0.2 0.2 {}
+T {L=1.5 slow rise sets t_no} 240 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l101 lab=fb1}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l102 lab=fb1_a}
@@ -177,18 +177,18 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l106 lab=m1}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l107 lab=d1_1}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l108 lab=VDD}
 T {fast rise} 840 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l109 lab=d1_1}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l110 lab=m1}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l112 lab=VSS}
-T {L=2.6 slow fall sets t_d} 1140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M29 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=2.45 slow fall sets t_d} 1140 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M29 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l114 lab=d1_1}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l115 lab=d1_2}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l116 lab=VDD}
-T {L=2.6 slow rise sets t_d} 1440 845 0 0 0.2 0.2 {}
+T {L=2.45 slow rise sets t_d} 1440 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=l117 lab=d1_2}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l118 lab=d1_1}
@@ -201,18 +201,18 @@ C {devices/lab_pin.sym} 2080 800 0 0 {name=l122 lab=d1_2}
 C {devices/lab_pin.sym} 2120 830 0 1 {name=l123 lab=d1_3}
 C {devices/lab_pin.sym} 2120 800 0 1 {name=l124 lab=VDD}
 T {fast rise} 2040 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M32 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M32 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 1 {name=l125 lab=d1_3}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l126 lab=d1_2}
 C {devices/lab_pin.sym} 2420 830 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2420 800 0 1 {name=l128 lab=VSS}
-T {L=2.6 slow fall sets t_d} 2340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M33 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=2.45 slow fall sets t_d} 2340 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M33 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 770 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 2680 800 0 0 {name=l130 lab=d1_3}
 C {devices/lab_pin.sym} 2720 830 0 1 {name=l131 lab=d1}
 C {devices/lab_pin.sym} 2720 800 0 1 {name=l132 lab=VDD}
-T {L=2.6 slow rise sets t_d} 2640 845 0 0 0.2 0.2 {}
+T {L=2.45 slow rise sets t_d} 2640 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 770 0 1 {name=l133 lab=d1}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l134 lab=d1_3}
@@ -303,30 +303,30 @@ C {devices/lab_pin.sym} 3580 1100 0 0 {name=l190 lab=fb1}
 C {devices/lab_pin.sym} 3620 1130 0 1 {name=l191 lab=VSS}
 C {devices/lab_pin.sym} 3620 1100 0 1 {name=l192 lab=VSS}
 T {W=0.84 drives m stage} 3540 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M49 L=0.6 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l193 lab=VDD}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l194 lab=n2}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l195 lab=e2}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l196 lab=VDD}
-T {delays PH behind PHD on the fall} 240 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 240 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M50 L=0.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l197 lab=e2}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l198 lab=n2}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l200 lab=VSS}
-T {delays PH behind PHD on the fall} 540 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 540 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=M51 L=0.6 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l202 lab=e2}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l203 lab=e2b}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l204 lab=VDD}
-T {delays PH behind PHD on the fall} 840 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.6 holds PH behind PHD on the fall} 840 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M52 L=0.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l205 lab=e2b}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l206 lab=e2}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1220 1400 0 1 {name=l208 lab=VSS}
-T {delays PH behind PHD on the fall} 1140 1445 0 0 0.2 0.2 {}
+T {L=0.6 holds PH behind PHD on the fall} 1140 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1370 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l210 lab=e2b}
@@ -381,18 +381,18 @@ C {devices/lab_pin.sym} 280 1700 0 0 {name=l242 lab=PH2B}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l243 lab=fb2_a}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l244 lab=VDD}
 T {fast rise} 240 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=M62 L=1.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=M62 L=1.5 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1670 0 1 {name=l245 lab=fb2_a}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l246 lab=PH2B}
 C {devices/lab_pin.sym} 620 1730 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 620 1700 0 1 {name=l248 lab=VSS}
-T {L=1.6 slow fall sets t_no} 540 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1700 0 0 {name=M63 L=1.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1.5 slow fall sets t_no} 540 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1700 0 0 {name=M63 L=1.5 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1670 0 1 {name=l249 lab=VDD}
 C {devices/lab_pin.sym} 880 1700 0 0 {name=l250 lab=fb2_a}
 C {devices/lab_pin.sym} 920 1730 0 1 {name=l251 lab=fb2}
 C {devices/lab_pin.sym} 920 1700 0 1 {name=l252 lab=VDD}
-T {L=1.6 slow rise sets t_no} 840 1745 0 0 0.2 0.2 {}
+T {L=1.5 slow rise sets t_no} 840 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=M64 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1670 0 1 {name=l253 lab=fb2}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l254 lab=fb2_a}
@@ -405,18 +405,18 @@ C {devices/lab_pin.sym} 1480 1700 0 0 {name=l258 lab=m2}
 C {devices/lab_pin.sym} 1520 1730 0 1 {name=l259 lab=d2_1}
 C {devices/lab_pin.sym} 1520 1700 0 1 {name=l260 lab=VDD}
 T {fast rise} 1440 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=M66 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=M66 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1670 0 1 {name=l261 lab=d2_1}
 C {devices/lab_pin.sym} 1780 1700 0 0 {name=l262 lab=m2}
 C {devices/lab_pin.sym} 1820 1730 0 1 {name=l263 lab=VSS}
 C {devices/lab_pin.sym} 1820 1700 0 1 {name=l264 lab=VSS}
-T {L=2.6 slow fall sets t_d} 1740 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=M67 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=2.45 slow fall sets t_d} 1740 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=M67 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1670 0 1 {name=l265 lab=VDD}
 C {devices/lab_pin.sym} 2080 1700 0 0 {name=l266 lab=d2_1}
 C {devices/lab_pin.sym} 2120 1730 0 1 {name=l267 lab=d2_2}
 C {devices/lab_pin.sym} 2120 1700 0 1 {name=l268 lab=VDD}
-T {L=2.6 slow rise sets t_d} 2040 1745 0 0 0.2 0.2 {}
+T {L=2.45 slow rise sets t_d} 2040 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=M68 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1670 0 1 {name=l269 lab=d2_2}
 C {devices/lab_pin.sym} 2380 1700 0 0 {name=l270 lab=d2_1}
@@ -429,18 +429,18 @@ C {devices/lab_pin.sym} 2680 1700 0 0 {name=l274 lab=d2_2}
 C {devices/lab_pin.sym} 2720 1730 0 1 {name=l275 lab=d2_3}
 C {devices/lab_pin.sym} 2720 1700 0 1 {name=l276 lab=VDD}
 T {fast rise} 2640 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=M70 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=M70 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1670 0 1 {name=l277 lab=d2_3}
 C {devices/lab_pin.sym} 2980 1700 0 0 {name=l278 lab=d2_2}
 C {devices/lab_pin.sym} 3020 1730 0 1 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 3020 1700 0 1 {name=l280 lab=VSS}
-T {L=2.6 slow fall sets t_d} 2940 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 1700 0 0 {name=M71 L=2.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=2.45 slow fall sets t_d} 2940 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1700 0 0 {name=M71 L=2.45 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1670 0 1 {name=l281 lab=VDD}
 C {devices/lab_pin.sym} 3280 1700 0 0 {name=l282 lab=d2_3}
 C {devices/lab_pin.sym} 3320 1730 0 1 {name=l283 lab=d2}
 C {devices/lab_pin.sym} 3320 1700 0 1 {name=l284 lab=VDD}
-T {L=2.6 slow rise sets t_d} 3240 1745 0 0 0.2 0.2 {}
+T {L=2.45 slow rise sets t_d} 3240 1745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1700 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1670 0 1 {name=l285 lab=d2}
 C {devices/lab_pin.sym} 3580 1700 0 0 {name=l286 lab=d2_3}

@@ -26,6 +26,9 @@
 .param vcm=0.9
 .param fclk=5120000.0
 
+.include /work/main/build/schematic/comparator.spice
+.include /work/main/build/schematic/g2.spice
+.include /work/main/build/schematic/g2bias.spice
 .include /work/main/build/schematic/phasegen.spice
 .option method=gear
 
@@ -68,8 +71,6 @@ meas tran t_ph1_fall when v(ph1)=$&vh fall=1 from=$&t1 to=$&t2
 meas tran t_ph2_rise when v(ph2)=$&vh rise=1 from=$&t1 to=$&t2
 meas tran t_ph2d_rise when v(ph2d)=$&vh rise=1 from=$&t1 to=$&t2
 meas tran t_ph2d_fall when v(ph2d)=$&vh fall=1 from=$&t1 to=$&t2
-let t3 = 3.7*tp
-meas tran t_ph2_fall2 when v(ph2)=$&vh fall=1 from=$&t_ph2_rise to=$&t3
 meas tran t_ph1b_fall when v(ph1b)=$&vh fall=1 from=$&t1 to=$&t2
 meas tran t_ph1db_fall when v(ph1db)=$&vh fall=1 from=$&t1 to=$&t2
 meas tran t_ph2b_rise when v(ph2b)=$&vh rise=1 from=$&t1 to=$&t2
@@ -89,7 +90,7 @@ if d2 > d1
 end
 let ph1d_width_ns = (t_ph1d_fall - t_ph1d_rise)*1e9
 let ph1_fall_margin_ns = (t_ph1_fall - t_ph1d_fall)*1e9
-let ph2_fall_margin_ns = (t_ph2_fall2 - t_ph2d_fall)*1e9
+let ph2_fall_margin_ns = (t_ph2_fall - t_ph2d_fall)*1e9
 let skew_ph1b_ns = (t_ph1b_fall - t_ph1_rise)*1e9
 let skew_ph1db_ns = (t_ph1db_fall - t_ph1d_rise)*1e9
 let skew_ph2b_ns = (t_ph2b_rise - t_ph2_fall)*1e9

@@ -1,0 +1,51 @@
+penny-gauge G2 DC gain through the core
+.include spice/core.spice
+.param vdiff=0
+
+Vdd VDD 0 {vdd}
+Vrefp refp_source 0 {vrefp}
+Rrefp refp_source VREFP 1k
+Vrefn refn_source 0 {vrefn}
+Rrefn refn_source VREFN 1k
+Vcm cm_source 0 {vcm}
+Rcm cm_source VCM 1k
+Vinp inp_source 0 {vcm+vdiff/2}
+Rinp inp_source VINP 1k
+Vinn inn_source 0 {vcm-vdiff/2}
+Rinn inn_source VINN 1k
+
+* PHASES HELD
+* S1, S2 and S3 stay closed so the input reaches the G2 gates with no DC drop. Phase 2 holds the
+* C1 bottoms at VCM, and phase 1 stays low so that no two references are shorted.
+Vph1 PH1 0 0
+Vph1b PH1B 0 {vdd}
+Vph1d PH1D 0 {vdd}
+Vph1db PH1DB 0 0
+Vph2 PH2 0 {vdd}
+Vph2b PH2B 0 0
+Vph2d PH2D 0 {vdd}
+Vph2db PH2DB 0 0
+Vd D 0 {vdd}
+Vdb DB 0 0
+Vtm TM 0 0
+
+Xcore VINP VINN VREFP VREFN VCM TM PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB D DB G2P G2N VDD 0 core
+Xint2 G2P G2N VREFP VREFN VCM PH1 PH1B PH2 PH2B PH2D PH2DB D DB V2P V2N VDD 0 int2
+
+.control
+set num_threads=1
+alterparam vdiff=2m
+reset
+op
+let high = v(V2P) - v(V2N)
+let common = (v(V2P) + v(V2N))/2
+alterparam vdiff=-2m
+reset
+op
+let low = v(V2P) - v(V2N)
+let gain = (high - low)/4m
+echo "gain = $&gain"
+echo "out_cm_v = $&common"
+rusage time
+.endc
+.end

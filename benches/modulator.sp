@@ -1,0 +1,44 @@
+penny-gauge modulator, 256 clocks at a DC input
+.include spice/core.spice
+.include spice/penny_gauge.spice
+.include benches/loop.spice
+.param xin=0
+.csparam clocks=256
+.csparam period={1/fclk}
+.csparam supply={vdd}
+.csparam refp={vrefp}
+.csparam refn={vrefn}
+.csparam cm={vcm}
+
+Vinp inp_source 0 {vcm+xin*(vrefp-vrefn)/2}
+Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
+
+.control
+set num_threads=1
+save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
+let tstop = period*(clocks+0.75)
+tran 0.5n $&tstop 0 2n
+
+* BITSTREAM
+shell rm -f bitstream.txt
+let k = 1
+while k <= clocks
+  let sample = period*(k+0.5)
+  meas tran level find v(DOUT) at=$&sample
+  let bit = level gt supply/2
+  echo $&bit >> bitstream.txt
+  let k = k + 1
+end
+
+* POWER OVER WHOLE CLOCKS
+let start = period/2
+let stop = period*(clocks+0.5)
+meas tran idd avg i(Vdd) from=$&start to=$&stop
+meas tran irefp avg i(Vrefp) from=$&start to=$&stop
+meas tran irefn avg i(Vrefn) from=$&start to=$&stop
+meas tran icm avg i(Vcm) from=$&start to=$&stop
+let power = -(supply*idd + refp*irefp + refn*irefn + cm*icm)*1e6
+echo "power_uw = $&power"
+rusage time
+.endc
+.end

@@ -1,0 +1,46 @@
+penny-gauge modulator, 1024 clocks of a 5 kHz sine at half of full scale
+.include spice/core.spice
+.include spice/penny_gauge.spice
+.include benches/loop.spice
+.param amplitude=0.5
+.param fsig=5e3
+.csparam clocks=1024
+.csparam period={1/fclk}
+.csparam supply={vdd}
+.csparam refp={vrefp}
+.csparam refn={vrefn}
+.csparam cm={vcm}
+
+* The sine starts at a zero crossing, matching the defined start state
+Vinp inp_source 0 sin({vcm} {amplitude*(vrefp-vrefn)/2} {fsig})
+Vinn inn_source 0 sin({vcm} {-amplitude*(vrefp-vrefn)/2} {fsig})
+
+.control
+set num_threads=1
+save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
+let tstop = period*(clocks+0.75)
+tran 0.5n $&tstop 0 2n
+
+* BITSTREAM
+shell rm -f bitstream.txt
+let k = 1
+while k <= clocks
+  let sample = period*(k+0.5)
+  meas tran level find v(DOUT) at=$&sample
+  let bit = level gt supply/2
+  echo $&bit >> bitstream.txt
+  let k = k + 1
+end
+
+* POWER OVER WHOLE CLOCKS
+let start = period/2
+let stop = period*(clocks+0.5)
+meas tran idd avg i(Vdd) from=$&start to=$&stop
+meas tran irefp avg i(Vrefp) from=$&start to=$&stop
+meas tran irefn avg i(Vrefn) from=$&start to=$&stop
+meas tran icm avg i(Vcm) from=$&start to=$&stop
+let power = -(supply*idd + refp*irefp + refn*irefn + cm*icm)*1e6
+echo "power_uw = $&power"
+rusage time
+.endc
+.end
