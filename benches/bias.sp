@@ -41,16 +41,17 @@ COPN outn_op 0 8p
 
 .control
 set num_threads=1
-save i(vafast) i(vaslow) i(vaop) i(vag) v(vbn_op) v(vdd_fast) v(vdd_slow)
+save i(vafast) i(vaslow) i(vaop) i(vag) v(vbn_op) v(vdd_op) v(vdd_fast) v(vdd_slow)
 
 * FINAL CURRENT FROM THE OPERATING POINT
 op
 let bias_op = i(vaop)
-let power = {vdd} * (i(vaop) + i(vag)) * 1e6
+let power = v(vdd_op) * (i(vaop) + i(vag)) * 1e6
 let bias_ua = bias_op * 1e6
 echo "vbn_op_v = $&v(vbn_op)"
 echo "bias_ua = $&bias_ua"
 echo "power_uw = $&power"
+set bias_op = $&bias_op
 
 * RAMPS FROM ALL NODES AT 0 V
 tran 10n 130u 0 20n uic
@@ -61,8 +62,8 @@ let t90_slow = 0.9 * ramp_slow
 
 * The last sample outside the 10 % band marks the start-up. If that sample is the
 * last one, the current never settled and the bias is taken as dead.
-let outside_fast = abs(i(vafast) - bias_op) gt 0.1 * bias_op
-let outside_slow = abs(i(vaslow) - bias_op) gt 0.1 * bias_op
+let outside_fast = abs(i(vafast) - $bias_op) gt 0.1 * $bias_op
+let outside_slow = abs(i(vaslow) - $bias_op) gt 0.1 * $bias_op
 let last_fast = vecmax(outside_fast * time)
 let last_slow = vecmax(outside_slow * time)
 let tend = time[length(time) - 1]
@@ -70,7 +71,7 @@ let final_fast = i(vafast)[length(time) - 1] * 1e6
 let final_slow = i(vaslow)[length(time) - 1] * 1e6
 echo "final_1us_ua = $&final_fast"
 echo "final_100us_ua = $&final_slow"
-if (last_fast ge tend) or (last_slow ge tend) or (bias_op le 0)
+if (last_fast ge tend) or (last_slow ge tend) or ($bias_op le 0)
   echo "Error: bias did not start (final current away from the operating point by more than 10 %)"
 else
   let startup_fast = (last_fast - t90_fast) * 1e6

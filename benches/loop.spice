@@ -26,3 +26,6 @@ Xdut VDD 0 VINP VINN VREFP VREFN VCM CLK TM DOUT penny_gauge
 * Only the differential part matters; the common mode settles through R2.
 .ic v(xdut.xcore.xint1.T1P)={vcm} v(xdut.xcore.xint1.T1N)={vcm}
 .ic v(xdut.V2P)={v2cm+k2nom*(vrefp-vrefn)*(2*dstart-1)/2} v(xdut.V2N)={v2cm-k2nom*(vrefp-vrefn)*(2*dstart-1)/2}
+.ic v(xdut.xcomp.decision)={dstart*vdd} v(xdut.xcomp.decision_n)={(1-dstart)*vdd}
+.ic v(xdut.xcomp.master)={dstart*vdd} v(xdut.xcomp.master_n)={(1-dstart)*vdd}
+.ic v(xdut.xcomp.slave)={(1-dstart)*vdd} v(xdut.xcomp.slave_n)={dstart*vdd}
