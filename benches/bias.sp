@@ -88,7 +88,7 @@ else
   end
   echo "startup_1us_us = $&startup_fast"
   echo "startup_100us_us = $&startup_slow"
-  echo "startup_us = $&startup"
 end
+rusage time
 .endc
 .end

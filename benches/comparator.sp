@@ -110,12 +110,12 @@ if ok > 0
   end
   echo "t_resolve_pos_ns = $&t_resolve_pos_ns"
   echo "t_resolve_neg_ns = $&t_resolve_neg_ns"
-  echo "t_resolve_ns = $&t_resolve_ns"
 else
   echo "Error: comparator decision wrong (D after positive input $&d_pos V, after negative input $&d_neg V)"
 end
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "power_uw = $&power_uw"
+rusage time
 .endc
 .end

@@ -1,6 +1,5 @@
 penny-gauge G2 DC gain through the core
 .include spice/core.spice
-.param vdiff=0
 
 Vdd VDD 0 {vdd}
 Vrefp refp_source 0 {vrefp}
@@ -9,9 +8,10 @@ Vrefn refn_source 0 {vrefn}
 Rrefn refn_source VREFN 1k
 Vcm cm_source 0 {vcm}
 Rcm cm_source VCM 1k
-Vinp inp_source 0 {vcm+vdiff/2}
+Vcmp inp_common 0 {vcm}
+Vdiff inp_source inp_common 0
 Rinp inp_source VINP 1k
-Vinn inn_source 0 {vcm-vdiff/2}
+Vinn inn_source 0 {vcm}
 Rinn inn_source VINN 1k
 
 * PHASES HELD
@@ -34,16 +34,10 @@ Xint2 G2P G2N VREFP VREFN VCM PH1 PH1B PH2 PH2B PH2D PH2DB D DB V2P V2N VDD 0 in
 
 .control
 set num_threads=1
-alterparam vdiff=2m
-reset
-op
-let high = v(V2P) - v(V2N)
-let common = (v(V2P) + v(V2N))/2
-alterparam vdiff=-2m
-reset
-op
-let low = v(V2P) - v(V2N)
-let gain = (high - low)/4m
+dc Vdiff -2m 2m 4m
+let out = v(V2P) - v(V2N)
+let gain = (out[1] - out[0])/4m
+let common = (v(V2P)[0] + v(V2N)[0] + v(V2P)[1] + v(V2N)[1])/4
 echo "gain = $&gain"
 echo "out_cm_v = $&common"
 rusage time
