@@ -8,8 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim test clean FORCE
+.PHONY: all netlist sim review-r1 test clean FORCE
 .PRECIOUS: build/bench/%/$(CORNER)/run.sp
 
 all: netlist
@@ -41,10 +42,21 @@ sim: $(NETLISTS)
 	$(PYTHON) -m penny_gauge.measure density $(SIM_DIR)/bitstream.txt --clocks 256
 	@echo "bitstream: $(SIM_DIR)/bitstream.txt"
 
+# DESIGN REVIEW R1: SAME DENSITY FROM A CLK-HIGH AND A CLK-LOW START AT SS
+R1_RUNS := $(foreach level,0 1,build/review/r1/clk_high_$(level))
+
+review-r1: $(NETLISTS)
+	@for run in $(R1_RUNS); do \
+		$(PYTHON) -m penny_gauge.deck benches/modulator.sp --corner ss --param xin=0 \
+			--param clk_high=$${run##*_} $(NETLISTS:%=--netlist %) -o $$run/run.sp || exit 1; \
+		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	@for run in $(R1_RUNS); do echo "$$run"; $(PYTHON) -m penny_gauge.measure density $$run/bitstream.txt --clocks 256 || exit 1; done
+
 # TESTS AND SIGN-OFF
 test: $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/penny_gauge.toml
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

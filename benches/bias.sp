@@ -71,7 +71,7 @@ let final_fast = i(vafast)[length(time) - 1] * 1e6
 let final_slow = i(vaslow)[length(time) - 1] * 1e6
 echo "final_1us_ua = $&final_fast"
 echo "final_100us_ua = $&final_slow"
-if (last_fast ge tend) or (last_slow ge tend) or ($bias_op le 0)
+if (last_fast ge tend) or (last_slow ge tend) or ($bias_op lt 0.5e-6)
   echo "Error: bias did not start (final current away from the operating point by more than 10 %)"
 else
   let startup_fast = (last_fast - t90_fast) * 1e6

@@ -34,9 +34,9 @@ Xint2 G2P G2N VREFP VREFN VCM PH1 PH1B PH2 PH2B PH2D PH2DB D DB V2P V2N VDD 0 in
 
 .control
 set num_threads=1
-dc Vdiff -2m 2m 4m
+dc Vdiff -2e-3 2e-3 4e-3
 let out = v(V2P) - v(V2N)
-let gain = (out[1] - out[0])/4m
+let gain = (out[1] - out[0])/4e-3
 let common = (v(V2P)[0] + v(V2N)[0] + v(V2P)[1] + v(V2N)[1])/4
 echo "gain = $&gain"
 echo "out_cm_v = $&common"

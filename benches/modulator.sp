@@ -9,6 +9,7 @@ penny-gauge modulator, 256 clocks at a DC input
 .csparam refp={vrefp}
 .csparam refn={vrefn}
 .csparam cm={vcm}
+.csparam clk_start={clk_delay}
 
 Vinp inp_source 0 {vcm+xin*(vrefp-vrefn)/2}
 Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
@@ -16,14 +17,14 @@ Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
 .control
 set num_threads=1
 save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
-let tstop = period*(clocks+0.75)
+let tstop = clk_start + period*(clocks+0.25)
 tran 0.5n $&tstop 0 2n
 
 * BITSTREAM
 shell rm -f bitstream.txt
 let k = 1
 while k <= clocks
-  let sample = period*(k+0.5)
+  let sample = clk_start + period*k
   meas tran level find v(DOUT) at=$&sample
   let bit = level gt supply/2
   echo $&bit >> bitstream.txt
@@ -31,8 +32,8 @@ while k <= clocks
 end
 
 * POWER OVER WHOLE CLOCKS
-let start = period/2
-let stop = period*(clocks+0.5)
+let start = clk_start
+let stop = clk_start + period*clocks
 meas tran idd avg i(Vdd) from=$&start to=$&stop
 meas tran irefp avg i(Vrefp) from=$&start to=$&stop
 meas tran irefn avg i(Vrefn) from=$&start to=$&stop

@@ -79,7 +79,9 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     text = compose(args.deck, args.corner, args.vdd, args.temp, args.param, args.netlist)
-    pathlib.Path(args.output).write_text(text)
+    output = pathlib.Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
 
 
 if __name__ == "__main__":

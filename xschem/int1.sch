@@ -35,23 +35,23 @@ C {devices/lab_pin.sym} 570 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 570 30 0 1 {name=l6 lab=TMB}
 C {devices/lab_pin.sym} 530 0 0 0 {name=l7 lab=TM}
 C {devices/lab_pin.sym} 570 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MMXPN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MMXPN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l9 lab=VINP}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l10 lab=XP}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l11 lab=TMB}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 200 0 0 {name=MMXPP L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 200 0 0 {name=MMXPP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 570 170 0 1 {name=l13 lab=XP}
 C {devices/lab_pin.sym} 570 230 0 1 {name=l14 lab=VINP}
 C {devices/lab_pin.sym} 530 200 0 0 {name=l15 lab=TM}
 C {devices/lab_pin.sym} 570 200 0 1 {name=l16 lab=VDD}
-T {in series with R1, minimum size} 380 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MMCPN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt, R_on far below R1 and flat over 0.6 to 1.2 V at ss} 380 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MMCPN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l17 lab=VCM}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l18 lab=XP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l19 lab=TM}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 950 200 0 0 {name=MMCPP L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 200 0 0 {name=MMCPP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 970 170 0 1 {name=l21 lab=XP}
 C {devices/lab_pin.sym} 970 230 0 1 {name=l22 lab=VCM}
 C {devices/lab_pin.sym} 930 200 0 0 {name=l23 lab=TMB}
@@ -119,22 +119,22 @@ C {devices/lab_pin.sym} 3370 230 0 1 {name=l67 lab=B1P}
 C {devices/lab_pin.sym} 3330 200 0 0 {name=l68 lab=SELCMB}
 C {devices/lab_pin.sym} 3370 200 0 1 {name=l69 lab=VDD}
 T {lvt, passes VCM at ss, both bottoms swap charge here} 3180 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MMXNN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MMXNN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l70 lab=VINN}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l71 lab=XN}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l72 lab=TMB}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l73 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 400 0 0 {name=MMXNP L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 400 0 0 {name=MMXNP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 570 370 0 1 {name=l74 lab=XN}
 C {devices/lab_pin.sym} 570 430 0 1 {name=l75 lab=VINN}
 C {devices/lab_pin.sym} 530 400 0 0 {name=l76 lab=TM}
 C {devices/lab_pin.sym} 570 400 0 1 {name=l77 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MMCNN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MMCNN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l78 lab=VCM}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l79 lab=XN}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l80 lab=TM}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l81 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 950 400 0 0 {name=MMCNP L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 400 0 0 {name=MMCNP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 970 370 0 1 {name=l82 lab=XN}
 C {devices/lab_pin.sym} 970 430 0 1 {name=l83 lab=VCM}
 C {devices/lab_pin.sym} 930 400 0 0 {name=l84 lab=TMB}
