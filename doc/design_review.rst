@@ -24,7 +24,7 @@ wire loads.
        plates, the StrongARM outputs, the SR latch and the DFF (benches/loop.spice). A phase 1 start
        moves the reference step onto the C1 tops instead of the C2 tops.
      - ``make review-r1``: the modulator deck at ss, x = 0, started with CLK low and with CLK high.
-       RESULT_R1
+       Both runs gave 0.500 (128 of 256 ones), within the 1/256 the check allows.
    * - R2
      - A bottom plate that has not settled when its top plate connects, or when the comparator fires,
        leaves a code-dependent residue that acts as hysteresis. At ss an NMOS passing VCM is nearly
@@ -44,8 +44,8 @@ wire loads.
        the last bit.
      - Blocks the whole-modulator rows at ss
      - t_no + t_d is 10.3 ns at ss, so φ1d stays high for 86.7 ns. The comparator resolves 0.5 mV in
-       1.06 ns and 10 µV in 1.75 ns at ss, 1.62 V and −40 C.
-     - benches/phasegen.sp at ss (φ1d width), benches/comparator.sp at ss with vin_mv = 0.5 and 0.01.
+       1.01 ns and 10 µV in 1.61 ns at ss, 1.62 V and −40 C, at G2's output common mode.
+     - benches/phasegen.sp at ss (φ1d width), ``make bench-comparator CORNER=ss``, once with ``BENCH_ARGS="--param vin_mv=0.01"``.
    * - R4
      - The noise budget counted only R1, while G2's noise adds at v1 and the comparator's noise is
        divided by only about 1.7 in band.

@@ -40,3 +40,7 @@ ngspice's `let` did not accept a number with a scale suffix (`4m`), so the G2 ga
 ## Corner parameters overriding the deck
 
 The deck composer first placed the corner parameters after the deck's own `.param` lines. Because the last definition of a parameter wins, a command-line override such as `xin` could be replaced by the deck's default. Overrides are now written last, just before `.end`.
+
+## Sine gain close to its floor
+
+The 1024-clock sine at tt gives a gain of 0.952 against the 0.95 floor, both before and after the mux change. The loop's low-frequency gain is 1/(k1 + k2/G2·(1 + jω/α1)), and a least-squares fit of v1 over a 128-clock run at tt gives k1 = 1.025 inside the loop, which alone costs about 0.025 of gain. In benches/int1_step.sp, k1 rises with the width of S1 (1.008, 1.013 and 1.020 for 1, 2 and 4 µm), while half-size dummy switches on the top plates change nothing, so it is not S1's channel charge. The mechanism is not found yet. The row is met, with a margin of 0.002, and k1 is the first thing to improve.
