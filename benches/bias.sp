@@ -89,6 +89,6 @@ else
   echo "startup_1us_us = $&startup_fast"
   echo "startup_100us_us = $&startup_slow"
 end
-rusage time
+rusage
 .endc
 .end

@@ -117,6 +117,6 @@ end
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "power_uw = $&power_uw"
-rusage time
+rusage
 .endc
 .end

@@ -40,6 +40,6 @@ let gain = (out[1] - out[0])/4e-3
 let common = (v(V2P)[0] + v(V2N)[0] + v(V2P)[1] + v(V2N)[1])/4
 echo "gain = $&gain"
 echo "out_cm_v = $&common"
-rusage time
+rusage
 .endc
 .end

@@ -28,10 +28,15 @@ def main(argv=None):
         print(f"no run logs under {argv[0]}", file=sys.stderr)
         return 1
     print(f"{'run':60s} {'cpu_s':>9s} {'wall_s':>9s}")
+    missing = 0
     for log in logs:
         analysis, elapsed = run_times(log)
         cells = [f"{value:9.1f}" if value is not None else "      n/a" for value in (analysis, elapsed)]
+        missing += (analysis is None) + (elapsed is None)
         print(f"{str(log.parent.relative_to(argv[0])):60s} {cells[0]} {cells[1]}")
+    if missing:
+        print(f"{missing} run times missing: a run log without ngspice's rusage lines", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -6,12 +6,21 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_times_of_a_run_log():
-    assert runtimes.run_times(CASES / "times.log") == (12.5, 13.25)
+    assert runtimes.run_times(CASES / "runs_complete/bench/tt/run.log") == (12.5, 13.25)
 
 
 def test_missing_times_are_none():
-    assert runtimes.run_times(CASES / "times_missing.log") == (None, None)
+    assert runtimes.run_times(CASES / "runs_missing/bench/tt/run.log") == (None, None)
 
 
-def test_empty_folder_fails(tmp_path):
-    assert runtimes.main([str(tmp_path)]) == 1
+def test_complete_logs_pass(capsys):
+    assert runtimes.main([str(CASES / "runs_complete")]) == 0
+    assert "12.5" in capsys.readouterr().out
+
+
+def test_a_log_without_times_fails():
+    assert runtimes.main([str(CASES / "runs_missing")]) == 1
+
+
+def test_a_folder_without_logs_fails():
+    assert runtimes.main([str(CASES / "runs_none")]) == 1

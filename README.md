@@ -17,14 +17,16 @@ All figures are from the schematic with estimated wire loads, simulated in ngspi
 
 | Figure | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Ones density at x = −0.4 | 0.28 to 0.32 | 0.309 | 0.309 | 0.309 | `make sim` at each corner (256 clocks) |
-| Ones density at x = 0 | 0.48 to 0.52 | 0.496 | 0.500 | 0.496 | `make sim` at each corner (256 clocks) |
-| Ones density at x = +0.4 | 0.68 to 0.72 | 0.688 | 0.688 | 0.688 | `make sim` at each corner (256 clocks) |
-| Sine gain, 5 kHz at 0.5 FS | 0.95 to 1.05 | 0.952 | | | `signoff sim ... sine --corner tt` (1024 clocks) |
-| Power from 1.8 V | at most 80 µW (50 stretch) | 22.7 µW | | | `signoff sim ... sine --corner tt` |
-| Comparator, 0.5 mV resolved | at most 80 ns at ss | 0.63 ns | 1.01 ns | 0.46 ns | `make bench-comparator` |
-| G2 gain through the core | 5.0 to 7.0 (extracted) | 5.93 | 5.82 | 5.92 | `make bench-g2` (schematic) |
-| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 0.49 µs | 1.83 µs | 0.39 µs | `make bench-bias` |
+| Ones density at x = −0.4 | 0.28 to 0.32 | 0.309 | 0.313 | 0.309 | `signoff run` in CI, modulator bench (256 clocks) |
+| Ones density at x = 0 | 0.48 to 0.52 | 0.500 | 0.496 | 0.496 | `signoff run` in CI, modulator bench (256 clocks) |
+| Ones density at x = +0.4 | 0.68 to 0.72 | 0.688 | 0.688 | 0.688 | `signoff run` in CI, modulator bench (256 clocks) |
+| Sine gain, 5 kHz at 0.5 FS | 0.95 to 1.05 | 0.952 | | | `signoff run` in CI, sine bench (1024 clocks) |
+| Power from 1.8 V | at most 80 µW (50 stretch) | 22.7 µW | | | `signoff run` in CI, sine bench |
+| Comparator, 0.5 mV resolved | at most 80 ns at ss | 0.63 ns | 1.01 ns | 0.46 ns | ss: `signoff run` in CI; tt, ff: `make bench-comparator` |
+| G2 gain through the core | 5.0 to 7.0 (extracted) | 5.93 | 5.82 | 5.92 | `signoff run` in CI, g2 bench (schematic) |
+| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 0.49 µs | 1.83 µs | 0.43 µs | `signoff run` in CI, bias bench |
+
+The CI figures are from `bash .ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN with every failing row listed in signoff/pending. `make sim` runs the same modulator deck with its own defaults (tt, 1.8 V, 27 C); pass VDD and TEMP with CORNER to run a corner at its specified supply and temperature. On 2026-12-22 it gave 0.496 (127 of 256) at tt and x = 0, one bit from the CI figure: signoff composes the same netlists into one file in another order, and the one-bit difference is taken to come from that numerical order; it was not traced further.
 
 Block figures from the block benches: α1 = 0.0067 (tt), 0.0049 (ss), 0.0088 (ff), α2 = 0.0103, 0.0091, 0.0116, k2 = 0.131 to 0.134, C1 = 14.4 pF and C2 = 9.8 pF per side (benches/int1_step.sp and benches/int2_step.sp). The G2 gain row asks for the extracted core, which is not drawn yet, so its figure here is the schematic's.
 
