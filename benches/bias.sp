@@ -1,6 +1,8 @@
 * G2 bias start-up from supply ramps of 1 us and 100 us
 
 .param ramp_fast=1u ramp_slow=100u
+.csparam t_ramp_fast={ramp_fast}
+.csparam t_ramp_slow={ramp_slow}
 
 * SUPPLIES
 * Instance FAST and SLOW start from 0 V on ramps. Instance OP has a steady supply
@@ -55,10 +57,8 @@ set bias_op = $&bias_op
 
 * RAMPS FROM ALL NODES AT 0 V
 tran 10n 130u 0 20n uic
-let ramp_fast = 1u
-let ramp_slow = 100u
-let t90_fast = 0.9 * ramp_fast
-let t90_slow = 0.9 * ramp_slow
+let t90_fast = 0.9 * t_ramp_fast
+let t90_slow = 0.9 * t_ramp_slow
 
 * The last sample outside the 10 % band marks the start-up. If that sample is the
 * last one, the current never settled and the bias is taken as dead.

@@ -10,6 +10,7 @@ penny-gauge modulator, 1024 clocks of a 5 kHz sine at half of full scale
 .csparam refp={vrefp}
 .csparam refn={vrefn}
 .csparam cm={vcm}
+.csparam clk_start={clk_delay}
 
 * The sine starts at a zero crossing, matching the defined start state
 Vinp inp_source 0 sin({vcm} {amplitude*(vrefp-vrefn)/2} {fsig})
@@ -18,14 +19,14 @@ Vinn inn_source 0 sin({vcm} {-amplitude*(vrefp-vrefn)/2} {fsig})
 .control
 set num_threads=1
 save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
-let tstop = period*(clocks+0.75)
+let tstop = clk_start + period*(clocks+0.25)
 tran 0.5n $&tstop 0 2n
 
 * BITSTREAM
 shell rm -f bitstream.txt
 let k = 1
 while k <= clocks
-  let sample = period*(k+0.5)
+  let sample = clk_start + period*k
   meas tran level find v(DOUT) at=$&sample
   let bit = level gt supply/2
   echo $&bit >> bitstream.txt
@@ -33,8 +34,8 @@ while k <= clocks
 end
 
 * POWER OVER WHOLE CLOCKS
-let start = period/2
-let stop = period*(clocks+0.5)
+let start = clk_start
+let stop = clk_start + period*clocks
 meas tran idd avg i(Vdd) from=$&start to=$&stop
 meas tran irefp avg i(Vrefp) from=$&start to=$&stop
 meas tran irefn avg i(Vrefn) from=$&start to=$&stop
