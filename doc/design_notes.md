@@ -37,6 +37,10 @@ The start-up bench first measured the settling time of each supply ramp against 
 
 ngspice's `let` did not accept a number with a scale suffix (`4m`), so the G2 gain came out as no value at every corner. Benches write such numbers with an exponent (`4e-3`). A `let a = b > c` is read as a redirection, so comparisons use `gt`.
 
+## Run-time report without wall time
+
+The first CI report of run times printed n/a for the wall time of every run. The benches ended with `rusage time`, which prints only ngspice's analysis (CPU) time. They now end with a bare `rusage`, which prints the total elapsed time as well, and the report fails when a run log lacks either figure.
+
 ## Corner parameters overriding the deck
 
 The deck composer first placed the corner parameters after the deck's own `.param` lines. Because the last definition of a parameter wins, a command-line override such as `xin` could be replaced by the deck's default. Overrides are now written last, just before `.end`.
