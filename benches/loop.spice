@@ -22,27 +22,58 @@ Vtm TM 0 0
 Cdout DOUT 0 50f
 
 * TIMESTEP OVER EACH COMPARATOR DECISION
-* This source drives nothing in the IP. Its corners put a timepoint every 0.1 ns from 4 to 14 ns
-* after each CLK rise, because with longer steps the implicit integration holds the StrongARM at its
-* metastable point and the decision no longer follows v2.
-Vstep step_mark 0 pwl(
-+ 0 0 {clk_delay+4.0n} 0m {clk_delay+4.1n} 1m {clk_delay+4.2n} 0m {clk_delay+4.3n} 1m {clk_delay+4.4n} 0m {clk_delay+4.5n} 1m {clk_delay+4.6n} 0m
-+ {clk_delay+4.7n} 1m {clk_delay+4.8n} 0m {clk_delay+4.9n} 1m {clk_delay+5.0n} 0m {clk_delay+5.1n} 1m {clk_delay+5.2n} 0m {clk_delay+5.3n} 1m {clk_delay+5.4n} 0m
-+ {clk_delay+5.5n} 1m {clk_delay+5.6n} 0m {clk_delay+5.7n} 1m {clk_delay+5.8n} 0m {clk_delay+5.9n} 1m {clk_delay+6.0n} 0m {clk_delay+6.1n} 1m {clk_delay+6.2n} 0m
-+ {clk_delay+6.3n} 1m {clk_delay+6.4n} 0m {clk_delay+6.5n} 1m {clk_delay+6.6n} 0m {clk_delay+6.7n} 1m {clk_delay+6.8n} 0m {clk_delay+6.9n} 1m {clk_delay+7.0n} 0m
-+ {clk_delay+7.1n} 1m {clk_delay+7.2n} 0m {clk_delay+7.3n} 1m {clk_delay+7.4n} 0m {clk_delay+7.5n} 1m {clk_delay+7.6n} 0m {clk_delay+7.7n} 1m {clk_delay+7.8n} 0m
-+ {clk_delay+7.9n} 1m {clk_delay+8.0n} 0m {clk_delay+8.1n} 1m {clk_delay+8.2n} 0m {clk_delay+8.3n} 1m {clk_delay+8.4n} 0m {clk_delay+8.5n} 1m {clk_delay+8.6n} 0m
-+ {clk_delay+8.7n} 1m {clk_delay+8.8n} 0m {clk_delay+8.9n} 1m {clk_delay+9.0n} 0m {clk_delay+9.1n} 1m {clk_delay+9.2n} 0m {clk_delay+9.3n} 1m {clk_delay+9.4n} 0m
-+ {clk_delay+9.5n} 1m {clk_delay+9.6n} 0m {clk_delay+9.7n} 1m {clk_delay+9.8n} 0m {clk_delay+9.9n} 1m {clk_delay+10.0n} 0m {clk_delay+10.1n} 1m {clk_delay+10.2n} 0m
-+ {clk_delay+10.3n} 1m {clk_delay+10.4n} 0m {clk_delay+10.5n} 1m {clk_delay+10.6n} 0m {clk_delay+10.7n} 1m {clk_delay+10.8n} 0m {clk_delay+10.9n} 1m {clk_delay+11.0n} 0m
-+ {clk_delay+11.1n} 1m {clk_delay+11.2n} 0m {clk_delay+11.3n} 1m {clk_delay+11.4n} 0m {clk_delay+11.5n} 1m {clk_delay+11.6n} 0m {clk_delay+11.7n} 1m {clk_delay+11.8n} 0m
-+ {clk_delay+11.9n} 1m {clk_delay+12.0n} 0m {clk_delay+12.1n} 1m {clk_delay+12.2n} 0m {clk_delay+12.3n} 1m {clk_delay+12.4n} 0m {clk_delay+12.5n} 1m {clk_delay+12.6n} 0m
-+ {clk_delay+12.7n} 1m {clk_delay+12.8n} 0m {clk_delay+12.9n} 1m {clk_delay+13.0n} 0m {clk_delay+13.1n} 1m {clk_delay+13.2n} 0m {clk_delay+13.3n} 1m {clk_delay+13.4n} 0m
-+ {clk_delay+13.5n} 1m {clk_delay+13.6n} 0m {clk_delay+13.7n} 1m {clk_delay+13.8n} 0m {clk_delay+13.9n} 1m {clk_delay+14.0n} 0m {tclk} 0
+* These sources drive nothing in the IP. Their corners put a timepoint every 0.1 ns from 0.6 ns before
+* PH1D rises to 3.4 ns after, because with longer steps the implicit integration holds the StrongARM at
+* its metastable point and the decision no longer follows v2. At a corner's own supply and temperature
+* the window sits on that corner's edge. The deck composer sets corner_conditions = 0 for any other
+* supply, temperature or passive level, and the window then spans the edges of every process and
+* temperature at the run's supply, up to 8 ns in all.
+.param corner_conditions=1
+* PH1D edge after the CLK rise in the loop at 1.62, 1.8 and 1.98 V
+.param edge_corner={vdd < 1.8 ? 8.09n+(1.8-vdd)/0.18*(11.39n-8.09n) : 8.09n-(vdd-1.8)/0.18*(8.09n-6.52n)} $ ss -40 C, tt 27 C, ff 85 C
+.param edge_earliest={vdd < 1.8 ? 6.61n+(1.8-vdd)/0.18*(8.61n-6.61n) : 6.61n-(vdd-1.8)/0.18*(6.61n-5.25n)} $ ff -40 C
+.param edge_latest={vdd < 1.8 ? 9.95n+(1.8-vdd)/0.18*(12.39n-9.95n) : 9.95n-(vdd-1.8)/0.18*(9.95n-8.33n)} $ ss 85 C
+.param mark_start={corner_conditions ? edge_corner-0.6n : edge_earliest-0.6n}
+.param mark_late={corner_conditions ? edge_corner-0.6n : edge_latest-0.6n}
+Vmark_edge step_edge 0 pwl(
++ 0 0 {clk_delay+mark_start+0.0n} 0 {clk_delay+mark_start+0.1n} 1m {clk_delay+mark_start+0.2n} 0
++ {clk_delay+mark_start+0.3n} 1m {clk_delay+mark_start+0.4n} 0 {clk_delay+mark_start+0.5n} 1m
++ {clk_delay+mark_start+0.6n} 0 {clk_delay+mark_start+0.7n} 1m {clk_delay+mark_start+0.8n} 0
++ {clk_delay+mark_start+0.9n} 1m {clk_delay+mark_start+1.0n} 0 {clk_delay+mark_start+1.1n} 1m
++ {clk_delay+mark_start+1.2n} 0 {clk_delay+mark_start+1.3n} 1m {clk_delay+mark_start+1.4n} 0
++ {clk_delay+mark_start+1.5n} 1m {clk_delay+mark_start+1.6n} 0 {clk_delay+mark_start+1.7n} 1m
++ {clk_delay+mark_start+1.8n} 0 {clk_delay+mark_start+1.9n} 1m {clk_delay+mark_start+2.0n} 0
++ {clk_delay+mark_start+2.1n} 1m {clk_delay+mark_start+2.2n} 0 {clk_delay+mark_start+2.3n} 1m
++ {clk_delay+mark_start+2.4n} 0 {clk_delay+mark_start+2.5n} 1m {clk_delay+mark_start+2.6n} 0
++ {clk_delay+mark_start+2.7n} 1m {clk_delay+mark_start+2.8n} 0 {clk_delay+mark_start+2.9n} 1m
++ {clk_delay+mark_start+3.0n} 0 {clk_delay+mark_start+3.1n} 1m {clk_delay+mark_start+3.2n} 0
++ {clk_delay+mark_start+3.3n} 1m {clk_delay+mark_start+3.4n} 0 {clk_delay+mark_start+3.5n} 1m
++ {clk_delay+mark_start+3.6n} 0 {clk_delay+mark_start+3.7n} 1m {clk_delay+mark_start+3.8n} 0
++ {clk_delay+mark_start+3.9n} 1m {clk_delay+mark_start+4.0n} 0 {tclk} 0
 + ) r=0
-Rstep step_mark 0 1k
+Rmark_edge step_edge 0 1k
+Vmark_late step_late 0 pwl(
++ 0 0 {clk_delay+mark_late+0.0n} 0 {clk_delay+mark_late+0.1n} 1m {clk_delay+mark_late+0.2n} 0
++ {clk_delay+mark_late+0.3n} 1m {clk_delay+mark_late+0.4n} 0 {clk_delay+mark_late+0.5n} 1m
++ {clk_delay+mark_late+0.6n} 0 {clk_delay+mark_late+0.7n} 1m {clk_delay+mark_late+0.8n} 0
++ {clk_delay+mark_late+0.9n} 1m {clk_delay+mark_late+1.0n} 0 {clk_delay+mark_late+1.1n} 1m
++ {clk_delay+mark_late+1.2n} 0 {clk_delay+mark_late+1.3n} 1m {clk_delay+mark_late+1.4n} 0
++ {clk_delay+mark_late+1.5n} 1m {clk_delay+mark_late+1.6n} 0 {clk_delay+mark_late+1.7n} 1m
++ {clk_delay+mark_late+1.8n} 0 {clk_delay+mark_late+1.9n} 1m {clk_delay+mark_late+2.0n} 0
++ {clk_delay+mark_late+2.1n} 1m {clk_delay+mark_late+2.2n} 0 {clk_delay+mark_late+2.3n} 1m
++ {clk_delay+mark_late+2.4n} 0 {clk_delay+mark_late+2.5n} 1m {clk_delay+mark_late+2.6n} 0
++ {clk_delay+mark_late+2.7n} 1m {clk_delay+mark_late+2.8n} 0 {clk_delay+mark_late+2.9n} 1m
++ {clk_delay+mark_late+3.0n} 0 {clk_delay+mark_late+3.1n} 1m {clk_delay+mark_late+3.2n} 0
++ {clk_delay+mark_late+3.3n} 1m {clk_delay+mark_late+3.4n} 0 {clk_delay+mark_late+3.5n} 1m
++ {clk_delay+mark_late+3.6n} 0 {clk_delay+mark_late+3.7n} 1m {clk_delay+mark_late+3.8n} 0
++ {clk_delay+mark_late+3.9n} 1m {clk_delay+mark_late+4.0n} 0 {tclk} 0
++ ) r=0
+Rmark_late step_late 0 1k
 
-Xdut VDD 0 VINP VINN VREFP VREFN VCM CLK TM DOUT penny_gauge
+* WHOLE MODULATOR
+* The decks include the instances of spice/penny_gauge.spice at their own top level (the Makefile
+* writes them without the subcircuit lines), so that probes and .ic reach the extracted core's nets.
+Vss VSS 0 0
 
 * DEFINED START
 * The state is v1 = 0, v2 = 0 and the stored bit at dstart. A run normally starts in phase 2
@@ -53,9 +84,9 @@ Xdut VDD 0 VINP VINN VREFP VREFN VCM CLK TM DOUT penny_gauge
 .param sign_d={2*dstart-1}
 .param c1_step={clk_high*sign_d*(vrefp-vrefn)/2}
 .param c2_step={(1-clk_high)*k2nom*sign_d*(vrefp-vrefn)/2}
-.ic v(xdut.xcore.xint1.T1P)={vcm+c1_step} v(xdut.xcore.xint1.T1N)={vcm-c1_step}
-.ic v(xdut.V2P)={v2cm+c2_step} v(xdut.V2N)={v2cm-c2_step}
-.ic v(xdut.xcomp.outp_n)={vdd*(1-clk_high*dstart)} v(xdut.xcomp.outn_n)={vdd*(1-clk_high*(1-dstart))}
-.ic v(xdut.xcomp.decision)={dstart*vdd} v(xdut.xcomp.decision_n)={(1-dstart)*vdd}
-.ic v(xdut.xcomp.master)={dstart*vdd} v(xdut.xcomp.master_n)={(1-dstart)*vdd}
-.ic v(xdut.xcomp.slave)={(1-dstart)*vdd} v(xdut.xcomp.slave_n)={dstart*vdd}
+.ic v(xcore.xint1.T1P)={vcm+c1_step} v(xcore.xint1.T1N)={vcm-c1_step}
+.ic v(V2P)={v2cm+c2_step} v(V2N)={v2cm-c2_step}
+.ic v(xcomp.outp_n)={vdd*(1-clk_high*dstart)} v(xcomp.outn_n)={vdd*(1-clk_high*(1-dstart))}
+.ic v(xcomp.decision)={dstart*vdd} v(xcomp.decision_n)={(1-dstart)*vdd}
+.ic v(xcomp.master)={dstart*vdd} v(xcomp.master_n)={(1-dstart)*vdd}
+.ic v(xcomp.slave)={(1-dstart)*vdd} v(xcomp.slave_n)={dstart*vdd}
