@@ -6,21 +6,45 @@ XIN ?= 0
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := int1 g2 g2bias
 
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim review-r1 test clean FORCE
+.PHONY: all netlist layout sim fit-k1 review-r1 test clean FORCE
 .PRECIOUS: build/bench/%/$(CORNER)/run.sp
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice
 
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# WHOLE MODULATOR AT A BENCH'S TOP LEVEL
+build/schematic/penny_gauge_top.spice: spice/penny_gauge.spice
+	@mkdir -p $(@D)
+	sed -e '/^\.subckt/d' -e '/^\.ends/d' $< > $@
+
+# DRAWN CORE
+# The core's schematic is its hand-written level with the three leaf netlists below it.
+build/schematic/core.spice: spice/core.spice $(CORE_LEAVES:%=build/schematic/%.spice)
+	cat $^ > $@
+
+build/layout/core.gds: layout/core.tcl $(CORE_LEAVES:%=layout/%.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout: build/layout/core.gds build/schematic/core.spice
+	signoff run signoff/core.toml
+
+# Committed picture of the drawn core, written from the GDS
+doc/core_layout.png: build/layout/core.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py $< $@
 
 # BLOCK BENCHES (one corner, one run folder)
 build/bench/%/$(CORNER)/run.sp: benches/%.sp $(patsubst xschem/%.sch,build/schematic/%.spice,$(wildcard xschem/*.sch)) FORCE
@@ -33,7 +57,7 @@ bench-%: build/bench/%/$(CORNER)/run.sp
 # WHOLE MODULATOR AT ONE CORNER
 SIM_DIR := build/sim/$(CORNER)_$(VDD)V_$(TEMP)C_x$(XIN)
 
-sim: $(NETLISTS)
+sim: $(NETLISTS) build/schematic/penny_gauge_top.spice
 	@mkdir -p $(SIM_DIR)
 	$(PYTHON) -m penny_gauge.deck benches/modulator.sp --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) \
 		--param xin=$(XIN) $(NETLISTS:%=--netlist %) -o $(SIM_DIR)/run.sp
@@ -42,10 +66,14 @@ sim: $(NETLISTS)
 	$(PYTHON) -m penny_gauge.measure density $(SIM_DIR)/bitstream.txt --clocks 256
 	@echo "bitstream: $(SIM_DIR)/bitstream.txt"
 
+# K1 IN THE LOOP ON THE EXTRACTED CORE (128 clocks at x = 0.4)
+fit-k1: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice build/layout/core.gds
+	signoff sim signoff/penny_gauge.toml loop_fit --corner $(CORNER)
+
 # DESIGN REVIEW R1: SAME DENSITY FROM A CLK-HIGH AND A CLK-LOW START AT SS
 R1_RUNS := $(foreach level,0 1,build/review/r1/clk_high_$(level))
 
-review-r1: $(NETLISTS)
+review-r1: $(NETLISTS) build/schematic/penny_gauge_top.spice
 	@for run in $(R1_RUNS); do \
 		$(PYTHON) -m penny_gauge.deck benches/modulator.sp --corner ss --param xin=0 \
 			--param clk_high=$${run##*_} $(NETLISTS:%=--netlist %) -o $$run/run.sp || exit 1; \
@@ -54,7 +82,7 @@ review-r1: $(NETLISTS)
 	@for run in $(R1_RUNS); do echo "$$run"; $(PYTHON) -m penny_gauge.measure density $$run/bitstream.txt --clocks 256 || exit 1; done
 
 # TESTS AND SIGN-OFF
-test: $(NETLISTS)
+test: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice build/layout/core.gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -62,3 +90,44 @@ clean:
 	rm -rf build
 
 FORCE:
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI. The
+# offset benches run with mismatch off, so they show the systematic offset alone.
+CROSSINGS := ss_cold_rc_low ff_hot_1v62 ff_hot_1v62_rc_high
+CROSSING_ss_cold_rc_low := --corner ss --vdd 1.62 --temp -40 --res low --cap low
+CROSSING_ff_hot_1v62 := --corner ff --vdd 1.62 --temp 85 --res typical --cap typical
+CROSSING_ff_hot_1v62_rc_high := --corner ff --vdd 1.62 --temp 85 --res high --cap high
+CROSSING_BENCHES := int1_step int2_step g2 bias comparator phasegen g2_offset comparator_offset
+CROSSING_FIGURES := int1_step:alpha1 int1_step:k1 int1_step:residue_worst_uv \
+	int2_step:alpha2 int2_step:k2 int2_step:c2b_residue_at_s3_open_mv int2_step:c2b_residue_at_fire_mv \
+	g2:gain g2:out_cm_v bias:startup_1us_us bias:startup_100us_us comparator:t_resolve_pos_ns comparator:t_resolve_neg_ns \
+	phasegen:t_no_ns phasegen:t_d_ns phasegen:t_no_plus_t_d_ns phasegen:ph1d_width_ns \
+	g2_offset:offset_mv comparator_offset:offset_mv
+CROSSING_JOBS ?= 2
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(crossing)/%/run.log))
+
+.PHONY: crossings
+
+build/crossings/%/run.log: $(NETLISTS) FORCE
+	@mkdir -p $(@D)
+	@$(PYTHON) -m penny_gauge.deck benches/$(notdir $*).sp $(CROSSING_$(patsubst %/,%,$(dir $*))) \
+		$(NETLISTS:%=--netlist %) -o $(@D)/run.sp
+	@echo "$*"
+	@cd $(@D) && { ngspice -b run.sp > run.log 2>&1 || echo "Error: ngspice stopped with exit code $$?" >> run.log; }
+
+# A figure that is missing, or a log with an error, fails the table.
+crossings: $(NETLISTS)
+	@$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(CROSSING_LOGS)
+	@status=0; printf '%-40s' "bench figure"; for crossing in $(CROSSINGS); do printf '%22s' $$crossing; done; echo; \
+	for item in $(CROSSING_FIGURES); do \
+		bench=$${item%%:*}; figure=$${item#*:}; printf '%-40s' "$$bench $$figure"; \
+		for crossing in $(CROSSINGS); do \
+			log=build/crossings/$$crossing/$$bench/run.log; \
+			value=$$(grep -m1 "^$$figure = " $$log | awk '{print $$3}'); \
+			grep -q '^Error' $$log && value=error; \
+			[ -n "$$value" ] || value=missing; \
+			case $$value in error|missing) status=1;; esac; \
+			printf '%22s' $$value; \
+		done; echo; \
+	done; exit $$status

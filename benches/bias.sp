@@ -1,57 +1,72 @@
 * G2 bias start-up from supply ramps of 1 us and 100 us
+.include spice/core.spice
 
 .param ramp_fast=1u ramp_slow=100u
 .csparam t_ramp_fast={ramp_fast}
 .csparam t_ramp_slow={ramp_slow}
 
 * SUPPLIES
-* Instance FAST and SLOW start from 0 V on ramps. Instance OP has a steady supply
-* and gives the final bias current from a seeded operating point.
+* Core FAST and SLOW start from 0 V on ramps. Core OP has a steady supply and gives the final
+* current from a seeded operating point. The current is taken at each core's VSS, where the bias
+* and G2 tail currents return, because the G2 loads charge their output capacitors from VDD for
+* several microseconds after the bias has settled. The phases are held, so int1's logic is static.
 VFAST vdd_fast 0 PWL(0 0 {ramp_fast} {vdd})
 VSLOW vdd_slow 0 PWL(0 0 {ramp_slow} {vdd})
 VOP vdd_op 0 {vdd}
-VAFAST vdd_fast bias_fast 0
-VASLOW vdd_slow bias_slow 0
-VAOP vdd_op bias_op 0
-VAG vdd_op g2_op 0
+VAFAST ground_fast 0 0
+VASLOW ground_slow 0 0
+VAOP ground_op 0 0
 
-* INPUT COMMON MODE
+* INPUTS AND REFERENCES AT THE COMMON MODE
 VCM cm_source 0 {vcm}
 RCM cm_source cm 1k
-RFASTP cm inp_fast 1k
-RFASTN cm inn_fast 1k
-RSLOWP cm inp_slow 1k
-RSLOWN cm inn_slow 1k
-ROPP cm inp_op 1k
-ROPN cm inn_op 1k
 
-* BIAS WITH G2 LOAD
-XBFAST vbn_fast bias_fast 0 g2bias
-XGFAST inp_fast inn_fast outp_fast outn_fast vbn_fast vdd_fast 0 g2
-XBSLOW vbn_slow bias_slow 0 g2bias
-XGSLOW inp_slow inn_slow outp_slow outn_slow vbn_slow vdd_slow 0 g2
-XBOP vbn_op bias_op 0 g2bias
-XGOP inp_op inn_op outp_op outn_op vbn_op g2_op 0 g2
+* CORES WITH PHASES HELD
+* S1, S2 and the C1 bottoms' VCM switches are closed and follow each core's own supply. The cores
+* stand at the top level, where the extracted core's inner nets keep their names.
+RINPF cm inp_fast 1k
+RINNF cm inn_fast 1k
+RREFF cm ref_fast 1k
+Xfast inp_fast inn_fast ref_fast ref_fast ref_fast 0 0 vdd_fast vdd_fast 0 vdd_fast 0 vdd_fast 0
++ vdd_fast 0 outp_fast outn_fast vdd_fast ground_fast core
 CFASTP outp_fast 0 8p
 CFASTN outn_fast 0 8p
+RINPS cm inp_slow 1k
+RINNS cm inn_slow 1k
+RREFS cm ref_slow 1k
+Xslow inp_slow inn_slow ref_slow ref_slow ref_slow 0 0 vdd_slow vdd_slow 0 vdd_slow 0 vdd_slow 0
++ vdd_slow 0 outp_slow outn_slow vdd_slow ground_slow core
 CSLOWP outp_slow 0 8p
 CSLOWN outn_slow 0 8p
+RINPO cm inp_op 1k
+RINNO cm inn_op 1k
+RREFO cm ref_op 1k
+Xop inp_op inn_op ref_op ref_op ref_op 0 0 vdd_op vdd_op 0 vdd_op 0 vdd_op 0
++ vdd_op 0 outp_op outn_op vdd_op ground_op core
 COPP outp_op 0 8p
 COPN outn_op 0 8p
 
-.nodeset v(vbn_op)=0.55 v(xbop.pg)=0.7
+.nodeset v(xop.vbn)=0.55 v(xop.xbias.pg)=0.7
+
+* C1 PLATES AT THE COMMON MODE
+* The G2 gates reach their common mode only through R1 and C1 (14 us), which would hide the
+* bias start-up, so the ramps start with the C1 plates at VCM and every other node at 0 V.
+.ic v(xfast.xint1.t1p)={vcm} v(xfast.xint1.t1n)={vcm} v(xfast.xint1.b1p)={vcm} v(xfast.xint1.b1n)={vcm}
+.ic v(xslow.xint1.t1p)={vcm} v(xslow.xint1.t1n)={vcm} v(xslow.xint1.b1p)={vcm} v(xslow.xint1.b1n)={vcm}
 
 .control
 set num_threads=1
-save i(vafast) i(vaslow) i(vaop) i(vag) v(vbn_op) v(vdd_op) v(vdd_fast) v(vdd_slow)
+save i(vafast) i(vaslow) i(vaop) i(vop) v(xop.vbn) v(xop.xbias.pg) v(vdd_op) v(vdd_fast) v(vdd_slow)
++ v(xfast.xint1.t1p) v(xslow.xint1.t1p)
 
 * FINAL CURRENT FROM THE OPERATING POINT
 op
 let bias_op = i(vaop)
-let power = v(vdd_op) * (i(vaop) + i(vag)) * 1e6
+let power = v(vdd_op) * i(vop) * -1e6
 let bias_ua = bias_op * 1e6
-echo "vbn_op_v = $&v(vbn_op)"
-echo "bias_ua = $&bias_ua"
+echo "vbn_op_v = $&v(xop.vbn)"
+echo "pg_op_v = $&v(xop.xbias.pg)"
+echo "core_ground_ua = $&bias_ua"
 echo "power_uw = $&power"
 set bias_op = $&bias_op
 
