@@ -1,6 +1,6 @@
 penny-gauge modulator, 256 clocks at a DC input
 .include spice/core.spice
-.include spice/penny_gauge.spice
+.include build/schematic/penny_gauge_top.spice
 .include benches/loop.spice
 .param xin=0
 .csparam clocks=256
@@ -17,8 +17,16 @@ Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
 .control
 set num_threads=1
 save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
+save v(xcore.xint1.T1P) v(xcore.xint1.T1N) v(V2P) v(V2N)
 let tstop = clk_start + period*(clocks+0.25)
 tran 0.5n $&tstop 0 2n
+
+* START STATE
+* Reading the nodes that .ic sets makes a run fail when one of them is missing.
+let v1_start_mv = 1000*(v(xcore.xint1.T1P)[0] - v(xcore.xint1.T1N)[0])
+let v2_start_mv = 1000*(v(V2P)[0] - v(V2N)[0])
+echo "v1_start_mv = $&v1_start_mv"
+echo "v2_start_mv = $&v2_start_mv"
 
 * BITSTREAM
 shell rm -f bitstream.txt

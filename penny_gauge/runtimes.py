@@ -1,5 +1,6 @@
-"""CPU and wall time of every ngspice run under a sign-off output folder."""
+"""CPU and wall time of every ngspice run under sign-off output folders, with their total."""
 
+import argparse
 import pathlib
 import re
 import sys
@@ -19,23 +20,37 @@ def run_times(log):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m penny_gauge.runtimes SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
-        return 2
-    logs = sorted(pathlib.Path(argv[0]).glob("**/run.log"))
-    if not logs:
-        print(f"no run logs under {argv[0]}", file=sys.stderr)
-        return 1
-    print(f"{'run':60s} {'cpu_s':>9s} {'wall_s':>9s}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+")
+    parser.add_argument("--budget-minutes", type=float, help="fail when the CPU time of all runs exceeds this")
+    args = parser.parse_args(argv)
+
+    logs = []
+    for folder in args.folders:
+        found = sorted(pathlib.Path(folder).glob("**/run.log"))
+        if not found:
+            print(f"no run logs under {folder}", file=sys.stderr)
+            return 1
+        logs += [(folder, log) for log in found]
+
+    print(f"{'run':70s} {'cpu_s':>9s} {'wall_s':>9s}")
     missing = 0
-    for log in logs:
+    total_cpu = total_wall = 0.0
+    for folder, log in logs:
         analysis, elapsed = run_times(log)
         cells = [f"{value:9.1f}" if value is not None else "      n/a" for value in (analysis, elapsed)]
         missing += (analysis is None) + (elapsed is None)
-        print(f"{str(log.parent.relative_to(argv[0])):60s} {cells[0]} {cells[1]}")
+        total_cpu += analysis or 0.0
+        total_wall += elapsed or 0.0
+        name = pathlib.Path(folder).name + "/" + str(log.parent.relative_to(folder))
+        print(f"{name:70s} {cells[0]} {cells[1]}")
+    print(f"{'total over ' + str(len(logs)) + ' runs':70s} {total_cpu:9.1f} {total_wall:9.1f}")
+    print(f"cpu_minutes = {total_cpu / 60:.1f}")
     if missing:
         print(f"{missing} run times missing: a run log without ngspice's rusage lines", file=sys.stderr)
+        return 1
+    if args.budget_minutes is not None and total_cpu / 60 > args.budget_minutes:
+        print(f"CPU time {total_cpu / 60:.1f} min is over the budget of {args.budget_minutes:g} min", file=sys.stderr)
         return 1
     return 0
 

@@ -24,3 +24,14 @@ def test_a_log_without_times_fails():
 
 def test_a_folder_without_logs_fails():
     assert runtimes.main([str(CASES / "runs_none")]) == 1
+
+
+def test_total_over_folders(capsys):
+    assert runtimes.main([str(CASES / "runs_complete"), str(CASES / "runs_complete")]) == 0
+    out = capsys.readouterr().out
+    assert "total over 2 runs" in out and "25.0" in out
+
+
+def test_over_budget_fails():
+    assert runtimes.main([str(CASES / "runs_complete"), "--budget-minutes", "0.1"]) == 1
+    assert runtimes.main([str(CASES / "runs_complete"), "--budget-minutes", "0.3"]) == 0
