@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
-specification and the plan alone. A second review of the plan added three cases (S1 to S3). Each
+specification and the plan alone. A second review of the plan added three cases (S1 to S3), and a
+review of the first circuit added eleven (A1 to A11). Each
 row below gives the failing case, its severity, the fix that went into the design or the reason
 there is none, and the run or test that covers it. Figures are from the schematic with estimated
 wire loads.
@@ -26,18 +27,15 @@ wire loads.
      - ``make review-r1``: the modulator deck at ss, x = 0, started with CLK low and with CLK high.
        Both runs gave 0.500 (128 of 256 ones), within the 1/256 the check allows.
    * - R2
-     - A bottom plate that has not settled when its top plate connects, or when the comparator fires,
-       leaves a code-dependent residue that acts as hysteresis. At ss an NMOS passing VCM is nearly
-       off.
+     - A bottom plate that has not settled when its top plate is isolated, or when the comparator
+       fires, leaves a code-dependent residue that acts as hysteresis. At ss an NMOS passing VCM is
+       nearly off.
      - Blocks SNDR on transistors while CI passes
-     - The int2 VCM switches are 40 µm low-threshold devices. The C2b step at the φ2d edge is still
-       30 mV at ss and 8 mV at ff, referred to v2, against the plan's 0.1 mV. It cannot settle to
-       0.1 mV in t_d through the 1 kΩ reference source (it would need a time constant under 1.2 ns
-       with 1.3 pF). It depends on d[n] alone and not on the previous bit, so it acts as a small
-       change of k2 and not as memory. It stays open as a pending row.
-     - benches/int2_comparator.sp at ss and ff: with v2 = ±0.3 mV and either previous bit every
-       decision followed v2 (0 wrong of 4 at each corner). Residue at φ1d: −0.010 mV (ss) and
-       0.0001 mV (ff). benches/int2_step.sp: top residue −0.077 mV at PH1D at ss.
+     - The int2 VCM switches are 40 µm low-threshold devices. The rule is held where it matters
+       (A1): at the isolation of each top plate and when the comparator fires. Every residue is
+       under 0.01 mV at the comparator input at tt, ss, ff and the crossings.
+     - ``make bench-int1_step`` and ``make bench-int2_step`` at tt, ss and ff print the residues
+       (figures in A1), and benches/int2_comparator.sp at ss and ff.
    * - R3
      - At ss the φ1d window shrinks near 78 ns if t_no reaches 10 ns, and a comparator that only
        meets its 80 ns row is reset before inputs far below 0.5 mV resolve, so the SR latch repeats
@@ -92,10 +90,12 @@ wire loads.
        leaf loses its wire loads, so the models configuration would simulate int1 with no wiring.
        30 fF between R1 and S1 raises α1 at ff from 0.009 to 0.011.
      - SNDR and density judged on the wrong α1
-     - Not built yet. The rule goes with the layout: the model is fitted and the modulator benches
-       are run with the extracted core at every corner, and a leaf loses its estimated wire loads
-       only in netlists where its extraction replaces it.
-     - Pending: layout.
+     - Built. signoff/penny_gauge.toml lists the core with its layout, so every modulator, sine, g2
+       and bias run simulates the extracted core, and int1, G2 and the bias lost their wire loads.
+       The drawn R1-to-S1 node carries 22 fF, and α1 of the extracted int1 is 0.0081, 0.0064 and
+       0.0104 at tt, ss and ff against 0.0065, 0.0049 and 0.0087 on the schematic.
+     - ``signoff run signoff/penny_gauge.toml`` in CI; int1_step on the extracted int1 (figures
+       recorded in doc/design_notes.md).
    * - S3
      - With S3 closed at the start, the operating point makes the C2 tops equal while the C2b
        bottoms sit at the references, so the first comparison sees −k2·V_R·d (about −80 mV) and
@@ -105,3 +105,90 @@ wire loads.
        return to VCM (benches/loop.spice).
      - A 6-clock run of the modulator deck at tt, x = 0: the first comparison sees v2 = −1.3 mV at
        a common mode of 1.381 V, and the bits alternate from the third clock.
+   * - A1
+     - The old rule asked every bottom plate to settle to 0.1 mV before its top plate connects. The
+       C2b step cannot do that through the 1 kΩ reference source, but a step that ends while its top
+       hangs on R1 or R2 still reaches the top almost whole and only scales k by the present bit.
+     - Blocked a sound design while missing the case it guards (memory from one bit to the next)
+     - The rule is held when a top plate is isolated and when the comparator fires. The C1 residues
+       when S1 and S2 open are at most 0.18 µV at the comparator input on the schematic and 0.17 µV
+       on the extracted int1. The C2b residues when S3 opens and when the comparator fires are at
+       most 7.7 µV and 4.3 µV. The open row for the C2b step was dropped.
+     - ``make bench-int1_step`` and ``make bench-int2_step`` at tt, ss and ff; int1_step on the
+       extracted int1.
+   * - A2
+     - The start state let the operating point set the C2 tops equal while the C2b bottoms sat at the
+       references, so the first comparison saw −k2·V_R·d.
+     - Density error near 0.02 at ss and +0.4
+     - Covered by S3: the C2 tops start k2·V_R·d apart.
+     - The modulator decks print v1 and v2 at the start (v1_start_mv, v2_start_mv).
+   * - A3
+     - A model that feeds both integrators the same bit is another loop, which can report SNDR far
+       from the circuit's while agreeing on DC densities.
+     - Wrong SNDR from the model
+     - The plan states that int1 sees d[n−1] and int2 d[n].
+     - Pending with the model: a test of the first integrator's delay, and the agreement row.
+   * - A4
+     - The input-to-feedback ratio k1 was 1.02 to 1.03 in the loop. S1's channel charge is drawn
+       from C1 when S1 closes at a top-plate level set by d, and the part that S1 returns to the R1
+       side at opening leaks away through R1, so C1 loses a charge with the sign of d each clock.
+     - Sine gain at its 0.95 floor, and a gain that drifts with corner
+     - S1 is 1 µm instead of 2 µm, and a half-size dummy transmission gate on each R1-to-S1 node,
+       clocked against S1, takes S1's charge at opening and returns its own at the input's level.
+       The loop's own fit on the schematic gives k1 of 1.0006, 0.9993 and 1.0023 at tt, ss and ff
+       (1.0238, 1.0203 and 1.0300 before).
+     - benches/int1_loop.sp with penny_gauge/loopfit.py, ``make fit-k1`` on the extracted core,
+       and the sine gain on the extracted core in CI.
+   * - A5
+     - The leaf schematics were grids of devices joined by net labels.
+     - Review and layout worked from an unreadable source
+     - int1, g2 and g2bias are redrawn with wires. netgen found each new netlist equal to the
+       previous one less its wire loads ("Circuits match uniquely"), before the k1 change went into
+       int1. int2, the comparator and phasegen are still to be redrawn.
+     - The netgen comparison, run once; the remaining three are in signoff/pending.
+   * - A6
+     - The whole CI took 58 CPU-minutes, and the agreement runs, extraction and a two-core machine
+       would push it out.
+     - CI near or past its aim
+     - Superseded by A11.
+     - The run-time report that .ci/run prints.
+   * - A7
+     - With the leaves checked one by one, the routes between them are under no DRC, LVS or
+       extraction, and int1's outputs crossed on their way to G2 invert the loop.
+     - A dead part passes every row
+     - The core is one cell in both configurations, with spice/core.spice and the three leaf
+       netlists as its schematic.
+     - signoff/core.toml (DRC, LVS, G2 gain on the extracted core) and its fault
+       crossed_int1_outputs, which LVS catches.
+   * - A8
+     - After ±2 of full scale a 256-clock wait is too short on cold silicon, whose resistors are
+       about 17 % higher than ngspice shows.
+     - Good parts fail PASS in production
+     - The counter waits 512 clocks after START.
+     - Pending with the counter and the test-mode bench.
+   * - A9
+     - The gain error was measured with d from a source once in 30 clocks, while in the loop the
+       DFF moves d just after PH1D starts to fall.
+     - A fix accepted on the step bench could leave most of the loop's error
+     - int1_loop drives d through the real DFF and AND path. d moving in the middle of phase 2
+       instead changed k1 by at most 0.0005, because S1 is off 0.4 ns before d moves, so the d path
+       carries no share and the whole error was S1's charge (A4).
+     - benches/int1_loop.sp at tt, ss and ff.
+   * - A10
+     - Benches set and probe int1's inner nets by their schematic names, which an extracted netlist
+       may lose, and an .ic on a missing node may be dropped.
+     - Wrong start state or a zero α1 on the extracted core, passing silently
+     - Every probed or .ic net is labelled in the layout (C1 plates, R1-to-S1 nodes, VBN, PG).
+       signoff renames probes only for a cell placed at a deck's own top level, so the benches place
+       the core there. The modulator decks read the .ic nodes back, and ngspice stops on an .ic to
+       a missing node.
+     - The modulator, sine, bias and g2 benches on the extracted core in CI.
+   * - A11
+     - The CPU count left out the offset processes, the fits, the fault runs and the slowdown of
+       extraction.
+     - The 150 CPU-minute budget fails
+     - The 0.1 ns timestep marks cover only the φ1d edge and 3.4 ns of regeneration at each corner
+       (40 marks a clock instead of 100), which took a 256-clock run at tt from 260 s to 170 s of
+       CPU. The decisions matched a 50 ps run for 128 clocks at tt and ff and 107 at ss, where the
+       first difference came at v2 = −0.9 µV.
+     - The run-time report that .ci/run prints, with its total held to 150 CPU-minutes.

@@ -55,38 +55,44 @@ def _number(word, path, line):
 
 # FIT
 def fit(x, v1, bits, vr, skip=0):
-    """alpha1, k1 and beta1 of v1[n+1] - v1[n] = alpha1*(x[n] - k1*V_R*d[n]) - (1 - beta1)*v1[n].
+    """alpha1, k1, k1_previous and beta1 of
+    v1[n+1] - v1[n] = alpha1*(x[n] - k1*V_R*d[n] - k1_previous*V_R*d[n-1]) - (1 - beta1)*v1[n].
 
-    d is +1 for a one and -1 for a zero. The last row gives only v1, and the first `skip` clocks
-    are left out.
+    d is +1 for a one and -1 for a zero. k1_previous is the share of the bit before, which a
+    residue carried from one clock into the next would give. The first clock has no bit before it
+    and the last row gives only v1, so both are left out, as are the first `skip` clocks.
     """
     x, v1, bits = (np.asarray(column, dtype=float) for column in (x, v1, bits))
     if not (len(x) == len(v1) == len(bits)):
         raise MeasureError("columns of unequal length")
     if vr <= 0:
         raise MeasureError(f"V_R must be positive, got {vr:g}")
-    step = v1[1:] - v1[:-1]
-    d = 2 * bits[:-1] - 1
-    basis = np.column_stack([x[:-1], -vr * d, -v1[:-1]])[skip:]
-    step = step[skip:]
+    d = 2 * bits - 1
+    step = (v1[2:] - v1[1:-1])[skip:]
+    basis = np.column_stack([x[1:-1], -vr * d[1:-1], -vr * d[:-2], -v1[1:-1]])[skip:]
     if len(step) < MIN_CLOCKS:
         raise MeasureError(f"{len(step)} clocks to fit, at least {MIN_CLOCKS} needed")
-    if np.all(d[skip:] == d[skip]):
+    if np.all(d[1 + skip:-1] == d[1 + skip]):
         raise MeasureError("the bit never changes, so k1 cannot be told from alpha1")
-    if np.linalg.matrix_rank(basis) < 3:
+    if np.linalg.matrix_rank(basis) < 4:
         raise MeasureError("x, d and v1 do not determine alpha1, k1 and beta1 (is x zero throughout?)")
-    (alpha, feedback, leak), *_ = np.linalg.lstsq(basis, step, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(basis, step, rcond=None)
+    alpha, feedback, previous, leak = coefficients
     if alpha <= 0:
         raise MeasureError(f"fitted alpha1 is {alpha:g}, not positive")
-    residual = step - basis @ np.array([alpha, feedback, leak])
+    if abs(previous) > 0.5 * abs(feedback):
+        raise MeasureError("the bit before explains the step better than the bit of the clock: "
+                           "the bit column is a clock off")
+    residual = step - basis @ coefficients
 
     # k1 = feedback/alpha, with its standard error from the fit's covariance
-    covariance = np.sum(residual ** 2) / (len(step) - 3) * np.linalg.inv(basis.T @ basis)
-    gradient = np.array([-feedback / alpha ** 2, 1 / alpha, 0.0])
+    covariance = np.sum(residual ** 2) / (len(step) - 4) * np.linalg.inv(basis.T @ basis)
+    gradient = np.array([-feedback / alpha ** 2, 1 / alpha, 0.0, 0.0])
     return {
         "alpha1": float(alpha),
         "k1": float(feedback / alpha),
         "k1_stderr": float(np.sqrt(gradient @ covariance @ gradient)),
+        "k1_previous": float(previous / alpha),
         "beta1": float(1 - leak),
         "fit_residual_uv": float(1e6 * np.sqrt(np.mean(residual ** 2))),
         "fit_clocks": len(step),

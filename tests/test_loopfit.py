@@ -7,14 +7,16 @@ from penny_gauge.measure import MeasureError
 VR = 0.6
 
 
-def integrator_run(alpha, k1, beta, clocks=96, seed=5):
+def integrator_run(alpha, k1, beta, clocks=96, seed=5, k1_previous=0.0):
     """x, v1 and bits of the integrator equation driven by a random bit pattern."""
     rng = np.random.default_rng(seed)
     x = np.where(np.arange(clocks + 1) < clocks // 3, 0.0, 0.24)
     bits = (rng.random(clocks + 1) < 0.5 + x / (2 * VR)).astype(int)
+    d = 2 * bits - 1
     v1 = np.zeros(clocks + 1)
     for n in range(clocks):
-        v1[n + 1] = beta * v1[n] + alpha * (x[n] - k1 * VR * (2 * bits[n] - 1))
+        before = d[n - 1] if n > 0 else 0
+        v1[n + 1] = beta * v1[n] + alpha * (x[n] - k1 * VR * d[n] - k1_previous * VR * before)
     return x, v1, bits
 
 
@@ -31,6 +33,14 @@ def test_fit_recovers_the_equation():
     assert figures["k1"] == pytest.approx(1.025, rel=1e-9)
     assert figures["beta1"] == pytest.approx(0.9925, rel=1e-9)
     assert figures["fit_residual_uv"] < 1e-6
+
+
+def test_fit_recovers_a_previous_bit_term():
+    figures = loopfit.fit(*integrator_run(0.0080, 1.009, 0.992, k1_previous=-0.018), VR)
+    assert figures["k1"] == pytest.approx(1.009, rel=1e-9)
+    assert figures["k1_previous"] == pytest.approx(-0.018, rel=1e-6)
+    assert figures["beta1"] == pytest.approx(0.992, rel=1e-9)
+    assert loopfit.fit(*integrator_run(0.0080, 1.009, 0.992), VR)["k1_previous"] == pytest.approx(0, abs=1e-9)
 
 
 def test_fit_tells_k1_apart_from_one():

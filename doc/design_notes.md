@@ -45,6 +45,78 @@ The first CI report of run times printed n/a for the wall time of every run. The
 
 The deck composer first placed the corner parameters after the deck's own `.param` lines. Because the last definition of a parameter wins, a command-line override such as `xin` could be replaced by the deck's default. Overrides are now written last, just before `.end`.
 
-## Sine gain close to its floor
+## Sine gain close to its floor: S1's channel charge
 
-The 1024-clock sine at tt gives a gain of 0.952 against the 0.95 floor, both before and after the mux change. The loop's low-frequency gain is 1/(k1 + k2/G2·(1 + jω/α1)), and a least-squares fit of v1 over a 128-clock run at tt gives k1 = 1.025 inside the loop, which alone costs about 0.025 of gain. In benches/int1_step.sp, k1 rises with the width of S1 (1.008, 1.013 and 1.020 for 1, 2 and 4 µm), while half-size dummy switches on the top plates change nothing, so it is not S1's channel charge. The mechanism is not found yet. The row is met, with a margin of 0.002, and k1 is the first thing to improve.
+The 1024-clock sine at tt gave a gain of 0.952 against the 0.95 floor, and a least-squares fit of v1 in the loop gave k1 of 1.024, 1.020 and 1.030 at tt, ss and ff. k1 rose with the width of S1 (1.006, 1.015, 1.029 and 1.050 for 0.42, 1, 2 and 4 µm in benches/int1_loop.sp), and the excess scaled as 1/α1.
+
+- Cause: S1 closes with the C1 top plate at VCM ± V_R/2, a level set by d, and its channel charge, whose slope is the sum of both devices' gate capacitances, is drawn from C1. At opening part of it goes to the R1 side, where it leaks away through R1 in phase 2. In the loop at tt the R1-to-S1 node jumped by +77 mV and −69 mV at opening, which is ±0.7 fC a clock with the sign of d and predicts the whole excess. The DFF's change of d just after PH1D falls carries no share: driving d in the middle of phase 2 instead moved k1 by at most 0.0005, because S1 is off 0.4 ns before d moves.
+- Fix: S1 is 1 µm instead of 2 µm, and a dummy transmission gate of 0.42 µm sits on each R1-to-S1 node with both terminals on it, clocked against S1. It takes S1's charge at opening and gives its own back at the input's level when S1 closes, so the channel then acts as a capacitor on that node, which adds to α1 for input and feedback alike. Dummies on the C1 side cannot do this, because both their terminals are on C1.
+- Result on the schematic: k1 in the loop 1.0006, 0.9993 and 1.0023 at tt, ss and ff, and a sine gain of 0.974 at tt (1024 clocks, 948 s of CPU).
+
+## Ringing in the in-loop fit
+
+The trapezoidal rule rings v1 by about ±60 µV at the sample points in phase 2, which gave a fit residual of 100 µV a clock. The fit deck (benches/loop_fit.sp) averages v1 over the last 20 ns of each phase 2, which brings the residual to 8 µV on the schematic.
+
+## Timestep marks in the int1 loop bench
+
+The first int1_loop bench repeated its 0.1 ns marks every 1.5 clocks, and the StrongARM then made one or two wrong decisions in 96 clocks at ss even with ±10 mV at its input. The marks now follow each PH1D edge, as in the loop bench.
+
+## Residue at the PH1D edge that was a voltage drop
+
+The old int1_step printed a 0.53 mV residue at PH1D. It was the drop of the integration current across the 1 kΩ reference source, not a settling residue. The bench now takes each residue 0.3 ns before its edge leaves the rail and against the moment that matters: when S1 and S2 open.
+
+## G2 gain from the split pair
+
+The drawn input pair is two parallel halves per device for the common centroid. The halves fall into another model size bin than one device of the full width, and the extracted gain came out 2 % lower (5.80 against 5.93 at tt). The schematic with the pair split the same way gives the same 5.80, so it is the model and not the wiring.
+
+## PG shorted to VBN in the bias leaf
+
+The first LVS of g2bias found PG and VBN shorted. The PMOS gate riser overlapped the MN2A gate riser on metal1, and DRC stayed clean because both were the same layer. The riser was moved.
+
+## Stale cell contents in Magic
+
+`load CELL -force` reads a CELL.mag left in the working folder, so a rebuild painted over the old drawing and a short survived its fix. Each leaf's draw procedure now empties its cell after loading it, and the core is built in its own folder under build/.
+
+## G2 offset over its budget
+
+The G2 input-referred offset came out at σ 2.8 mV over 20 seeds (2.0 to 2.2 mV on the first extracted core) against the 2 mV budget. The input pair dominated: twice its area gave 2.16 mV on the schematic. A pair at 6.4/6 µm gave 1.5 mV but a gain near 9, because a wider pair at the same tail current raises gm. The pair is now 3.2/12 µm, four times the area at the same W/L, which gives σ of 1.5 mV on the schematic and 1.04 to 1.28 mV on the extracted core, with the extracted gain at 5.83 to 5.94. The extracted figure is the lower one because the layout draws each device as two halves, and the kit's models give each its own draw, so the schematic's 1.5 mV is the figure to budget with.
+
+## Mismatch draws that follow the compatibility mode
+
+A seeded deck composed by hand did not give signoff's sample of the same seed, because the kit's mismatch draws depend on ngspice's compatibility mode. The deck composer's `--seed` writes a .spiceinit with `ngbehavior=hsa`, the mode signoff uses, and `make bench-g2_offset BENCH_ARGS="--seed 3"` then gives signoff's sample 3 (3.40 mV on the old pair).
+
+## Timestep marks per corner
+
+The 0.1 ns marks ran from 4 to 14 ns after every CLK rise, which cost 260 s of CPU for 256 clocks at tt. They now run from 0.6 ns before each corner's own PH1D edge to 3.4 ns after it (8.09 ns after CLK at tt, 11.39 ns at ss, 6.52 ns at ff, regeneration 0.25 to 0.9 ns), 170 s at tt. Away from the locked corners the deck composer sets `corner_conditions=0` and the window spans the edges of every process and temperature at the run's supply. Against a run with a 50 ps maximum step the decisions matched for 128 clocks at tt and ff and for 107 at ss, where the runs parted at a clock with v2 = −0.9 µV. Each decision followed the sign of its own v2 down to 3 µV. The runs part sooner at the default reltol, because v2 drifts 20 to 100 µV from the 50 ps run, which is accuracy of v2 and not the latch. reltol 1e-4 holds them together but doubles the CPU, so it is not used.
+
+## PH2D and PH2 falling together in the int2 bench
+
+With PH2D and PH2 falling at the same instant in int2_step, the switches turning off together gave a false C2b residue of 0.05 mV. PH2D now falls 0.3 ns before PH2, as phasegen makes it, which moves α2 by 0.3 %.
+
+## Via landings on narrow device contacts
+
+The first int1 layout used square via1 landings of 0.26 µm, the width Magic asks for. KLayout's deck and Magic's full rules both flagged 1,300 places, because a via1 needs 0.085 µm of metal on two adjacent sides and Magic centres the cut in the landing. Every landing is now 0.32 µm square (via2 and via3 0.4 µm), and the source and drain landings of each transistor sit 0.25 µm (0.35 µm for L = 0.35 µm) off its centre so that two landings of one device stay 0.18 µm apart.
+
+## Gate stubs of stacked rows shorting two gate nets
+
+The first int1 LVS found TM shorted to D and PH2B to DB. The NMOS gate stubs run up and the PMOS gate stubs run down into one metal3 channel, and where an NMOS and a PMOS stood at the same x their metal2 stubs overlapped between their two tracks. The PMOS row now sits half a device pitch to the right of the NMOS row.
+
+## Floating dummy column in the C1 array
+
+The right-hand column of dummy MIM units was shorted plate to plate but tied to nothing, because both plate buses leave the array through the channels beside it. LVS passed, since a shorted dummy is dropped, but the extracted netlist had a floating net and the operating point of every bench through the core failed with a singular matrix. The column now reaches the bottom dummy row, which is tied to VSS, through a metal2 strap under the channel.
+
+## Supply routes crossing the VBN bridges
+
+The first core had VDD shorted to VSS. The supply routes landed on the G2 and bias straps at their labels, halfway along, where the metal3 bridge that carries VBN across each strap lies. The routes now land near the left end of each strap.
+
+## Pin look-up in batch Magic
+
+The core script finds each leaf's pins with findlabel. In batch Magic findlabel needs a box in the loaded cell and leaves the box where it was, without an error, when the label is missing, so the first core's routes ran to the previous pin. The look-up now sets a box first and fails when it did not move.
+
+## Bias start-up hidden by the core's own time constants
+
+The bias bench now runs on the core, since the core is simulated from its extraction and the bias has no bench of its own there. Its first form took the current at the core's VDD and reported 19 µs at tt. That current holds G2's load current, which settles with R2 and the 8 pF int2 load, and the G2 gates reach their common mode only through R1 and C1 (14 µs). The bench now takes the current at each core's VSS, where the bias and G2 tail currents return, and starts the ramps with the C1 plates at VCM. At tt it gives 0.49 µs, the figure of the bias leaf alone (`make bench-bias CORNER=tt`).
+
+## Probes inside the extracted core
+
+signoff turns a probe v(x1.n) of a listed cell into the flattened name x1_n only when the deck instantiates that cell at its own top level. A probe or .ic through another level (a bench subcircuit, or the penny_gauge subcircuit) keeps the schematic path, which does not exist in the extraction, and ngspice stops with an .ic syntax error. The benches that reach inside the core now instantiate it at the top level.
