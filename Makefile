@@ -34,7 +34,7 @@ build/schematic/penny_gauge_top.spice: spice/penny_gauge.spice
 build/schematic/core.spice: spice/core.spice $(CORE_LEAVES:%=build/schematic/%.spice)
 	cat $^ > $@
 
-build/layout/core.gds: layout/core.tcl $(CORE_LEAVES:%=layout/%.tcl)
+build/layout/core.gds: layout/core.tcl layout/draw.tcl $(CORE_LEAVES:%=layout/%.tcl)
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

@@ -1,7 +1,7 @@
-# Drawn core: int1 on the left, G2 and its bias to the right of int1's outputs.
 # Run from the output folder: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/core.tcl
 
 set here [file dirname [file normalize [info script]]]
+source $here/draw.tcl
 source $here/int1.tcl
 source $here/g2.tcl
 source $here/g2bias.tcl
@@ -12,16 +12,9 @@ draw_g2
 draw_g2bias
 
 namespace eval core {}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc core::pad {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+interp alias {} core::rect {} draw::rect
+interp alias {} core::pad {} draw::pad
+interp alias {} core::place {} draw::place
 
 # Centre of a labelled pin in a leaf, in um of the leaf
 # In batch Magic findlabel needs a box in the cell first, and a missing label leaves it unmoved.
@@ -41,12 +34,6 @@ proc core::size {cell} {
     lassign [box values] x1 y1 x2 y2
     load core
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-}
-
-proc core::place {cell x y name} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
 }
 
 # Route from a metal3 or metal2 pin: metal3 out to a metal4 jog at xturn, metal3 in to the other pin
@@ -72,7 +59,7 @@ proc core::shift {point dx dy} {
 }
 
 proc draw_core {} {
-    load core -force
+    draw::fresh core
 
     # PLACEMENT
     lassign [core::size int1] ix1 iy1 ix2 iy2

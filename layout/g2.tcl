@@ -1,47 +1,10 @@
 namespace eval g2 {}
-
-proc g2::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc g2::place {cell x y name} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# Via1 with metal1 and metal2 pads, centred on x y
-proc g2::via1 {x y} {
-    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc g2::via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Substrate tap bar with local interconnect on top
-proc g2::tap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        rect psubdiffcont [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        rect psubdiffcont [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
-
-proc g2::label {name layer x1 y1 x2 y2 {port 0}} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    magic::label $name FreeSans 0.2um 0 0 0 c $layer
-    if {$port > 0} { port make $port }
-}
+interp alias {} g2::rect {} draw::rect
+interp alias {} g2::place {} draw::place
+interp alias {} g2::via1 {} draw::via1
+interp alias {} g2::via2 {} draw::via2
+interp alias {} g2::label {} draw::label
+interp alias {} g2::tap {} draw::tap psubdiff
 
 proc draw_g2 {} {
     set half [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
@@ -50,13 +13,7 @@ proc draw_g2 {} {
         w 3.2 l 6 nf 1 m 1 guard 0 topc 0 botc 1]
     set strips [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
         l 15 nx 20 guard 0]
-    load g2 -force
-
-    # A g2.mag left in the working folder by an earlier run is read in by load, so the
-    # cell is emptied before drawing.
-    box -1000um -1000um 1000um 1000um
-    select area
-    delete
+    draw::fresh g2
 
     # Metal1 runs vertically and metal2 carries the horizontal tracks.
     set width 82.4

@@ -1,40 +1,10 @@
 namespace eval g2bias {}
-
-proc g2bias::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc g2bias::place {cell x y name} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-proc g2bias::via1 {x y} {
-    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc g2bias::via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Tap bar (psubdiff or nsubdiff) with local interconnect on top
-proc g2bias::tap {kind x1 y1 x2 y2} {
-    rect $kind $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        rect ${kind}cont [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        rect ${kind}cont [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
+interp alias {} g2bias::rect {} draw::rect
+interp alias {} g2bias::place {} draw::place
+interp alias {} g2bias::via1 {} draw::via1
+interp alias {} g2bias::via2 {} draw::via2
+interp alias {} g2bias::label {} draw::label
+interp alias {} g2bias::tap {} draw::tap
 
 # Metal1 column from a point down or up to a track, with a via1 on the track
 proc g2bias::drop {x y ytrack} {
@@ -46,12 +16,6 @@ proc g2bias::drop {x y ytrack} {
 proc g2bias::tie {x y ybar} {
     rect metal1 [expr {$x - 0.15}] [expr {min($y, $ybar - 0.3)}] [expr {$x + 0.15}] [expr {max($y, $ybar + 0.3)}]
     rect viali [expr {$x - 0.085}] [expr {$ybar - 0.085}] [expr {$x + 0.085}] [expr {$ybar + 0.085}]
-}
-
-proc g2bias::label {name layer x1 y1 x2 y2 {port 0}} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    magic::label $name FreeSans 0.2um 0 0 0 c $layer
-    if {$port > 0} { port make $port }
 }
 
 proc draw_g2bias {} {
@@ -67,13 +31,7 @@ proc draw_g2bias {} {
         w 0.55 l 20 nf 1 m 1 guard 0 topc 1 botc 0]
     set strips [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
         l 5.15 nx 4 guard 0]
-    load g2bias -force
-
-    # A g2bias.mag left in the working folder by an earlier run is read in by load, so the
-    # cell is emptied before drawing.
-    box -1000um -1000um 1000um 1000um
-    select area
-    delete
+    draw::fresh g2bias
 
     # PMOS in an n-well on top, tracks, the NMOS mirror row, R_B below. Metal1 runs vertically
     # and metal2 carries the horizontal tracks.

@@ -1,4 +1,3 @@
-# First integrator: C1 array on the left, switch and logic rows on the right, R1 strips at the far right.
 # Routing layers: metal1 inside devices, metal2 vertical stubs, metal3 horizontal tracks, metal4 vertical risers.
 
 namespace eval int1 {
@@ -10,21 +9,9 @@ namespace eval int1 {
     variable risers
 }
 
-proc int1::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc int1::place {cell x y name {orient 0}} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um $orient
-    identify $name
-}
-
-proc int1::pad {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+interp alias {} int1::rect {} draw::rect
+interp alias {} int1::place {} draw::place
+interp alias {} int1::pad {} draw::pad
 
 # Extend the x span of a net's track
 proc int1::reach {channel net x} {
@@ -107,7 +94,7 @@ proc int1::tapstrip {kind x1 x2 y channel net} {
 proc draw_int1 {} {
     namespace upvar int1 tracks tracks spans spans pitch pitch track track riser riser
 
-    load int1 -force
+    draw::fresh int1
     array unset spans
 
     # C1 ARRAY
