@@ -84,10 +84,8 @@ Vss VSS 0 0
 .param sign_d={2*dstart-1}
 .param c1_step={clk_high*sign_d*(vrefp-vrefn)/2}
 .param c2_step={(1-clk_high)*k2nom*sign_d*(vrefp-vrefn)/2}
-* The R1-to-S1 nodes float at the operating point, because S1 is open in phase 2, and in the
-* compatibility mode that sign-off uses the poly body model's first Newton step can overflow at
-* ff. The operating point therefore starts from gmin stepping, with those nodes at VCM.
-.option noopiter
+* The R1-to-S1 nodes float at the operating point, because S1 is open in phase 2. They start at
+* VCM, which keeps the poly body model's first Newton step in range.
 .nodeset v(xcore.xint1.RP)={vcm} v(xcore.xint1.RN)={vcm}
 .ic v(xcore.xint1.T1P)={vcm+c1_step} v(xcore.xint1.T1N)={vcm-c1_step}
 .ic v(V2P)={v2cm+c2_step} v(V2N)={v2cm-c2_step}

@@ -17,6 +17,13 @@ Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
 set num_threads=1
 save DOUT CLK v(xcore.xint1.T1P) v(xcore.xint1.T1N)
 let tstop = clk_start + period*(clocks+0.25)
+
+* At ff the poly body model's first Newton step on the drawn core's floating R1 joints can still
+* overflow, so there the operating point starts from gmin stepping. At ss that start stalled the
+* loop, so it is kept to the high supply.
+if supply gt 1.9
+  option noopiter
+end
 tran 0.5n $&tstop 0 2n
 
 * v1 averaged over the last 20 ns of each PH2, because the trapezoidal rule rings there

@@ -19,6 +19,13 @@ set num_threads=1
 save DOUT CLK i(Vdd) i(Vrefp) i(Vrefn) i(Vcm)
 save v(xcore.xint1.T1P) v(xcore.xint1.T1N) v(V2P) v(V2N)
 let tstop = clk_start + period*(clocks+0.25)
+
+* At ff the poly body model's first Newton step on the drawn core's floating R1 joints can still
+* overflow, so there the operating point starts from gmin stepping. At ss that start stalled the
+* loop, so it is kept to the high supply.
+if supply gt 1.9
+  option noopiter
+end
 tran 0.5n $&tstop 0 2n
 
 * START STATE

@@ -92,10 +92,10 @@ wire loads.
      - SNDR and density judged on the wrong α1
      - Built. signoff/penny_gauge.toml lists the core with its layout, so every modulator, sine, g2
        and bias run simulates the extracted core, and int1, G2 and the bias lost their wire loads.
-       The drawn R1-to-S1 node carries 22 fF, and α1 of the extracted int1 is 0.0081, 0.0064 and
-       0.0104 at tt, ss and ff against 0.0065, 0.0049 and 0.0087 on the schematic.
-     - ``signoff run signoff/penny_gauge.toml`` in CI; int1_step on the extracted int1 (figures
-       recorded in doc/design_notes.md).
+       The drawn R1-to-S1 nodes carry 21 to 23 fF, and the loop's own fit on the extracted core gives
+       α1 of 0.0077, 0.0061 and 0.0100 at tt, ss and ff against 0.0065, 0.0049 and 0.0087 from the
+       schematic's step bench. G2·α1/k2 at ff is 0.45, inside the plan's 0.6.
+     - ``signoff run signoff/penny_gauge.toml`` in CI; ``make fit-k1 CORNER=tt|ss|ff``.
    * - S3
      - With S3 closed at the start, the operating point makes the C2 tops equal while the C2b
        bottoms sit at the references, so the first comparison sees −k2·V_R·d (about −80 mV) and
@@ -136,7 +136,9 @@ wire loads.
      - S1 is 1 µm instead of 2 µm, and a half-size dummy transmission gate on each R1-to-S1 node,
        clocked against S1, takes S1's charge at opening and returns its own at the input's level.
        The loop's own fit on the schematic gives k1 of 1.0006, 0.9993 and 1.0023 at tt, ss and ff
-       (1.0238, 1.0203 and 1.0300 before).
+       (1.0238, 1.0203 and 1.0300 before). On the extracted core it gives 0.968, 0.973 and 0.967,
+       with a previous-bit term of −0.7 %, −1.4 % and −0.2 %, because the drawn R1-to-S1 nodes carry
+       four times the wiring the dummies were sized for. That row stays open in signoff/pending.
      - benches/int1_loop.sp with penny_gauge/loopfit.py, ``make fit-k1`` on the extracted core,
        and the sine gain on the extracted core in CI.
    * - A5

@@ -120,3 +120,15 @@ The bias bench now runs on the core, since the core is simulated from its extrac
 ## Probes inside the extracted core
 
 signoff turns a probe v(x1.n) of a listed cell into the flattened name x1_n only when the deck instantiates that cell at its own top level. A probe or .ic through another level (a bench subcircuit, or the penny_gauge subcircuit) keeps the schematic path, which does not exist in the extraction, and ngspice stops with an .ic syntax error. The benches that reach inside the core now instantiate it at the top level.
+
+## The drawn R1-to-S1 node
+
+On the first drawn core the loop's own fit gave k1 of 0.80 and α1 of 0.0115 at tt, far from the schematic's 1.00 and 0.0065. The R1-to-S1 nodes ran through the whole switch block to R1 strips at its far end and carried 41 fF, which the node shares with C1 at each S1 closing. R1 now sits beside S1, in four 33.75 µm segments between the NMOS and PMOS channels, and the node carries 21 to 23 fF. The fit then needed a term for the bit before, which took its residual from 54 µV to 7 µV: the node still settles through R1 during phase 2, so part of the previous top-plate level, which d sets, reaches C1 at the next closing. With that term the fit gave k1 of 1.010, 1.022 and 1.000 at tt, ss and ff and previous-bit terms of −1.8 %, −2.8 % and −0.9 % (`make fit-k1`). The RP and RN risers were then set 4 µm apart, because a coupling between the two nodes counts twice for the differential signal, which gave 0.968, 0.973 and 0.967 and −0.7 %, −1.4 % and −0.2 %. k1 moves by several percent for a few fF here, because the dummies were sized for a 5 fF node. The row stays open (int1_k1_extracted).
+
+## Operating point of the extracted core at ff
+
+The first modulator and fit runs at ff on the extracted core stopped with "out of range for ^" in the body of an R1 segment. The R1-to-S1 nodes and the joints between R1's segments float at the operating point while S1 is open, and in the compatibility mode that sign-off uses the poly body model's first Newton step overflowed. The loop decks start the R1-to-S1 nodes at VCM with .nodeset. That alone was enough for one drawing of the core but not for the next, and the joints cannot be set, because the extraction names them by position. Starting every operating point from gmin stepping (`.option noopiter`) cured ff, but at ss the loop then stalled with DOUT low for all 256 clocks (density 0 in a CI run), which is not explained yet. The modulator, sine and fit decks therefore use gmin stepping only above 1.9 V, which 24-clock runs at ss and ff and the CI run confirmed.
+
+## Reference settling on the extracted int1
+
+With its extracted wiring, each C1 bottom plate carries about 150 fF to the substrate against the 30 fF estimate, and the 1 kΩ reference source dips by 100 mV when the bottoms switch at the start of phase 1. The step is 0.3 to 0.7 mV from its final value, referred to the comparator input, when PH1D rises at tt, ss and ff. The top plates then hang on R1, so that part of the step still reaches them and scales k1 with the present bit alone, as the settling rule allows. The residues that the rule holds, when S1 and S2 open, stay under 0.2 µV.
