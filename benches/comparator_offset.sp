@@ -77,12 +77,12 @@ reset
 
 * BISECTION
 * Each trial is one decision from a fresh start at the first PH1D edge. Trials 0 and 1 check that
-* the two ends of the range decide apart, and the other eleven halve the range to 0.0625 mV.
-set low = -64e-3
-set high = 64e-3
+* the two ends of the range decide apart, and the other thirteen halve the range to 0.0625 mV.
+set low = -256e-3
+set high = 256e-3
 set undecided = 0
 let trial = 0
-while trial < 13
+while trial < 15
   set trial_now = "$&trial"
   let low_v = $low
   let high_v = $high

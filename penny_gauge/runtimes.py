@@ -19,6 +19,11 @@ def run_times(log):
     return analysis, elapsed
 
 
+def is_ngspice_log(log):
+    """ngspice names the circuit it read; signoff's own logs of a fault or a layout check do not."""
+    return any(line.startswith("Circuit:") for line in log.read_text(errors="replace").splitlines())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+")
@@ -34,17 +39,21 @@ def main(argv=None):
         logs += [(folder, log) for log in found]
 
     print(f"{'run':70s} {'cpu_s':>9s} {'wall_s':>9s}")
-    missing = 0
+    missing = runs = 0
     total_cpu = total_wall = 0.0
     for folder, log in logs:
+        name = pathlib.Path(folder).name + "/" + str(log.parent.relative_to(folder))
+        if not is_ngspice_log(log):
+            print(f"{name:70s} {'not an ngspice run':>19s}")
+            continue
         analysis, elapsed = run_times(log)
+        runs += 1
         cells = [f"{value:9.1f}" if value is not None else "      n/a" for value in (analysis, elapsed)]
         missing += (analysis is None) + (elapsed is None)
         total_cpu += analysis or 0.0
         total_wall += elapsed or 0.0
-        name = pathlib.Path(folder).name + "/" + str(log.parent.relative_to(folder))
         print(f"{name:70s} {cells[0]} {cells[1]}")
-    print(f"{'total over ' + str(len(logs)) + ' runs':70s} {total_cpu:9.1f} {total_wall:9.1f}")
+    print(f"{'total over ' + str(runs) + ' ngspice runs':70s} {total_cpu:9.1f} {total_wall:9.1f}")
     print(f"cpu_minutes = {total_cpu / 60:.1f}")
     if missing:
         print(f"{missing} run times missing: a run log without ngspice's rusage lines", file=sys.stderr)

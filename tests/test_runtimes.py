@@ -29,9 +29,15 @@ def test_a_folder_without_logs_fails():
 def test_total_over_folders(capsys):
     assert runtimes.main([str(CASES / "runs_complete"), str(CASES / "runs_complete")]) == 0
     out = capsys.readouterr().out
-    assert "total over 2 runs" in out and "25.0" in out
+    assert "total over 2 ngspice runs" in out and "25.0" in out
 
 
 def test_over_budget_fails():
     assert runtimes.main([str(CASES / "runs_complete"), "--budget-minutes", "0.1"]) == 1
     assert runtimes.main([str(CASES / "runs_complete"), "--budget-minutes", "0.3"]) == 0
+
+
+def test_a_log_of_another_tool_is_listed_but_not_counted(capsys):
+    assert runtimes.main([str(CASES / "runs_with_fault")]) == 0
+    out = capsys.readouterr().out
+    assert "not an ngspice run" in out and "total over 1 ngspice runs" in out
