@@ -127,7 +127,7 @@ On the first drawn core the loop's own fit gave k1 of 0.80 and α1 of 0.0115 at 
 
 ## Operating point of the extracted core at ff
 
-The first modulator and fit runs at ff on the extracted core stopped with "out of range for ^" in the body of an R1 segment. The R1-to-S1 nodes and the joints between R1's segments float at the operating point while S1 is open, and in the compatibility mode that sign-off uses the poly body model's first Newton step overflowed. The loop decks start the R1-to-S1 nodes at VCM with .nodeset. That alone was enough for one drawing of the core but not for the next, and the joints cannot be set, because the extraction names them by position. Starting every operating point from gmin stepping (`.option noopiter`) cured ff, but at ss the loop then stalled with DOUT low for all 256 clocks (density 0 in a CI run), which is not explained yet. The modulator, sine and fit decks therefore use gmin stepping only above 1.9 V, which 24-clock runs at ss and ff and the CI run confirmed.
+The first modulator and fit runs at ff on the extracted core stopped with "out of range for ^" in the body of an R1 segment. The R1-to-S1 nodes and the joints between R1's segments float at the operating point while S1 is open, and in the compatibility mode that sign-off uses the poly body model's first Newton step overflowed. The loop decks start the R1-to-S1 nodes at VCM with .nodeset. That alone was enough for one drawing of the core but not for the next, and the joints cannot be set, because the extraction names them by position. Starting every operating point from gmin stepping (`.option noopiter`) cured ff, but at ss the loop then stalled with DOUT low for all 256 clocks (density 0 in a CI run), which is not explained yet. The modulator, sine and fit decks therefore use gmin stepping only above 1.9 V. 24-clock runs at ss and ff and the CI run of 2026-12-23 then gave no error and densities within 0.005 of (1 + x)/2 at every corner.
 
 ## Reference settling on the extracted int1
 
