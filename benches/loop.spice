@@ -85,7 +85,8 @@ Vss VSS 0 0
 .param c1_step={clk_high*sign_d*(vrefp-vrefn)/2}
 .param c2_step={(1-clk_high)*k2nom*sign_d*(vrefp-vrefn)/2}
 * The R1-to-S1 nodes float at the operating point, because S1 is open in phase 2. They start at
-* VCM, which keeps the poly body model's first Newton step in range.
+* VCM to keep the poly body model's first Newton step in range. At ff that is not always enough,
+* so the decks also start from gmin stepping there.
 .nodeset v(xcore.xint1.RP)={vcm} v(xcore.xint1.RN)={vcm}
 .ic v(xcore.xint1.T1P)={vcm+c1_step} v(xcore.xint1.T1N)={vcm-c1_step}
 .ic v(V2P)={v2cm+c2_step} v(V2N)={v2cm-c2_step}
