@@ -136,9 +136,11 @@ wire loads.
      - S1 is 1 µm instead of 2 µm, and a half-size dummy transmission gate on each R1-to-S1 node,
        clocked against S1, takes S1's charge at opening and returns its own at the input's level.
        The loop's own fit on the schematic gives k1 of 1.0006, 0.9993 and 1.0023 at tt, ss and ff
-       (1.0238, 1.0203 and 1.0300 before). On the extracted core it gives 0.968, 0.973 and 0.967,
-       with a previous-bit term of −0.7 %, −1.4 % and −0.2 %, because the drawn R1-to-S1 nodes carry
-       four times the wiring the dummies were sized for. That row stays open in signoff/pending.
+       (1.0238, 1.0203 and 1.0300 before). On the extracted core it gave 0.968, 0.973 and 0.967
+       while RP's and RN's tracks ran beside their own C1 tops, because the bit-dependent swing of
+       each node in phase 2 couples into its top plate. With RP and RN on the tracks nearest the
+       switches it gives 0.991, 1.000 and 0.990, short of the bar at ff, so that row stays open in
+       signoff/pending.
      - benches/int1_loop.sp with penny_gauge/loopfit.py, ``make fit-k1`` on the extracted core,
        and the sine gain on the extracted core in CI.
    * - A5

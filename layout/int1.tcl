@@ -125,9 +125,12 @@ proc draw_int1 {} {
     set x0 196.0
     set nbase -30.0                ;# NMOS source and drain columns end here
     set pbase 9.0                  ;# PMOS source and drain columns end here
-    set nsd {VINP VINN XP XN VCM RP T1P T1N RN OUTP OUTN B1P B1N VREFP VREFN TMB VSS
+    # RP and RN take the tracks nearest the switches, away from the C1 tops and G2's gates. Their
+    # swing in PH2 depends on the bit, and each fF from either to its own top plate lowers k1 by
+    # about 0.9 %.
+    set nsd {RP RN VINP VINN XP XN VCM T1P T1N OUTP OUTN B1P B1N VREFP VREFN TMB VSS
              SEL1B SEL1 STACK1 SEL0B SEL0 STACK0 SELCM SELCMB}
-    set psd {VINP VINN XP XN VCM RP T1P T1N RN OUTP OUTN B1P B1N VREFP VREFN TMB VDD
+    set psd {RP RN VINP VINN XP XN VCM T1P T1N OUTP OUTN B1P B1N VREFP VREFN TMB VDD
              SEL1B SEL1 SEL0B SEL0 SELCM SELCMB}
     set gates {TM TMB PH1D PH1DB PH2D PH2DB SEL1 SEL1B SEL0 SEL0B SELCM SELCMB PH1 D DB PH2 PH2B}
     set tracks(nsd) {}
@@ -232,8 +235,8 @@ proc draw_int1 {} {
     # right beside S1, because every fF on RP or RN raises alpha1 by about 1 % and lowers k1.
     # The strips sit between the NMOS and PMOS channels, with both R1-to-S1 ends at the bottom.
     set strip [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l 33.75 nx 1 guard 0]
-    # The two risers stand 4 um apart, because a coupling between RP and RN counts twice for the
-    # differential signal.
+    # The two risers stand 4 um apart to keep the RP-to-RN coupling small. The fit moved less with
+    # it than with coupling to the top plates, so the tracks may sit side by side.
     set xr(RP) [expr {$rowend + 0.5}]
     set xr(RN) [expr {$rowend + 4.5}]
     set rx0 [expr {$rowend + 7.0}]

@@ -36,7 +36,7 @@ The CI figures are from `bash .ci/run` on a clean clone on 2026-12-23, which end
 
 Block figures:
 
-- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4): α1 = 0.0077 (tt), 0.0061 (ss), 0.0100 (ff), k1 = 0.968, 0.973, 0.967, and a previous-bit term of −0.7 %, −1.4 % and −0.2 %. On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
+- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4): α1 = 0.0075 (tt), 0.0059 (ss), 0.0097 (ff), k1 = 0.991, 1.000, 0.990, and a previous-bit term of −0.4 %, −0.9 % and −0.1 %. On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
 - int2 (benches/int2_step.sp, schematic): α2 of about 0.010 (tt), 0.009 (ss) and 0.012 (ff), k2 = 0.131 to 0.134, C2 = 9.8 pF per side.
 - Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (int1_step, schematic and extracted int1) and 7.7 µV for C2b (int2_step), against 0.1 mV.
 - Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics.

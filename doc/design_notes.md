@@ -123,7 +123,9 @@ signoff turns a probe v(x1.n) of a listed cell into the flattened name x1_n only
 
 ## The drawn R1-to-S1 node
 
-On the first drawn core the loop's own fit gave k1 of 0.80 and α1 of 0.0115 at tt, far from the schematic's 1.00 and 0.0065. The R1-to-S1 nodes ran through the whole switch block to R1 strips at its far end and carried 41 fF, which the node shares with C1 at each S1 closing. R1 now sits beside S1, in four 33.75 µm segments between the NMOS and PMOS channels, and the node carries 21 to 23 fF. The fit then needed a term for the bit before, which took its residual from 54 µV to 7 µV: the node still settles through R1 during phase 2, so part of the previous top-plate level, which d sets, reaches C1 at the next closing. With that term the fit gave k1 of 1.010, 1.022 and 1.000 at tt, ss and ff and previous-bit terms of −1.8 %, −2.8 % and −0.9 % (`make fit-k1`). The RP and RN risers were then set 4 µm apart, because a coupling between the two nodes counts twice for the differential signal, which gave 0.968, 0.973 and 0.967 and −0.7 %, −1.4 % and −0.2 %. k1 moves by several percent for a few fF here, because the dummies were sized for a 5 fF node. The row stays open (int1_k1_extracted).
+On the first drawn core the loop's own fit gave k1 of 0.80 and α1 of 0.0115 at tt, far from the schematic's 1.00 and 0.0065. The R1-to-S1 nodes ran through the whole switch block to R1 strips at its far end and carried 41 fF, which the node shares with C1 at each S1 closing. R1 now sits beside S1, in four 33.75 µm segments between the NMOS and PMOS channels, and the node carries 21 to 23 fF. The fit then needed a term for the bit before, which took its residual from 54 µV to 7 µV: the node still settles through R1 during phase 2, so part of the previous top-plate level, which d sets, reaches C1 at the next closing. With that term the fit gave k1 of 1.010, 1.022 and 1.000 at tt, ss and ff and previous-bit terms of −1.8 %, −2.8 % and −0.9 % (`make fit-k1`). The RP and RN risers were then set 4 µm apart, because a coupling between the two nodes counts twice for the differential signal, which gave 0.968, 0.973 and 0.967 and −0.7 %, −1.4 % and −0.2 %. k1 moves by several percent for a few fF here.
+
+The cause was coupling, not the node's size. With the extracted netlist of the second drawing at tt, deleting the two 5 fF couplings between each R1-to-S1 node and its own C1 top (RP to T1P, RN to T1N) and the 3.4 fF from RN to G2's positive gate took the fit from 0.968 to 1.000. Deleting every capacitor on RP and RN gave 0.994, and adding 5 fF from each node to the other side's top gave 1.014. The node swings by a bit-dependent step in phase 2, so a coupling to its own top plate takes charge from C1 with the sign of d, about 0.9 % of k1 for each fF. In the drawing, RP's metal3 track lay beside T1P's and RN's beside T1N's. RP and RN now take the two tracks nearest the switches, which leaves 0.74 and 0.97 fF to their own tops and 0.1 fF across (`signoff sim signoff/core.toml g2` extracts the core in a few seconds, which made the track order quick to try). `make fit-k1` then gave k1 of 0.991, 1.000 and 0.990 at tt, ss and ff, with previous-bit terms of −0.4 %, −0.9 % and −0.1 %. That meets half of the old excess at tt and ss but not at ff, where 0.993 is the bar. The row stays open (int1_k1_extracted) after three attempts. The remaining coupling of under 1 fF comes from the stubs and vias around S1, and a matched cross coupling to the other side's top would be the next step.
 
 ## Operating point of the extracted core at ff
 
