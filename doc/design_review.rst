@@ -148,8 +148,9 @@ wire loads.
      - Review and layout worked from an unreadable source
      - int1, g2 and g2bias are redrawn with wires. netgen found each new netlist equal to the
        previous one less its wire loads ("Circuits match uniquely"), before the k1 change went into
-       int1. int2, the comparator and phasegen are still to be redrawn.
-     - The netgen comparison, run once; the remaining three are in signoff/pending.
+       int1. int2, the comparator and phasegen were redrawn the same way, and netgen matched each
+       against the previous netlist with its wire loads.
+     - The netgen comparisons, run once for each leaf.
    * - A6
      - The whole CI took 58 CPU-minutes, and the agreement runs, extraction and a two-core machine
        would push it out.

@@ -4,325 +4,400 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} 0 50 0 0 {name=p2 lab=INN}
-C {devices/ipin.sym} 0 100 0 0 {name=p3 lab=PH1D}
-C {devices/ipin.sym} 0 150 0 0 {name=p4 lab=PH1B}
-C {devices/opin.sym} 0 200 0 0 {name=p5 lab=D}
-C {devices/opin.sym} 0 250 0 0 {name=p6 lab=DB}
-C {devices/iopin.sym} 0 300 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} 0 350 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l2 lab=PH1D}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l4 lab=VSS}
-T {W=1 tail, slow integration for low noise} 240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l5 lab=xp}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=INP}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=VSS}
-T {W=4 L=0.5 for offset sigma near 4 mV} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l9 lab=xn}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l10 lab=INN}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l12 lab=VSS}
-T {W=4 L=0.5 for offset sigma near 4 mV} 840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l13 lab=outp_n}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l14 lab=outn_n}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l15 lab=xp}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l16 lab=VSS}
-T {W=1 latch gain at ss} 1140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l17 lab=outn_n}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l18 lab=outp_n}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l19 lab=xn}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l20 lab=VSS}
-T {W=1 latch gain at ss} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 lab=outn_n}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l23 lab=outp_n}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l24 lab=VDD}
-T {W=1 latch gain at ss} 1740 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 170 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l26 lab=outp_n}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l27 lab=outn_n}
-C {devices/lab_pin.sym} 2120 200 0 1 {name=l28 lab=VDD}
-T {W=1 latch gain at ss} 2040 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 170 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l30 lab=PH1D}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l31 lab=outp_n}
-C {devices/lab_pin.sym} 2420 200 0 1 {name=l32 lab=VDD}
-T {min size, resets in under 5 ns} 2340 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l34 lab=PH1D}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l35 lab=outn_n}
-C {devices/lab_pin.sym} 2720 200 0 1 {name=l36 lab=VDD}
-T {min size, resets in under 5 ns} 2640 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l38 lab=PH1D}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l39 lab=xp}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l40 lab=VDD}
-T {min size, resets in under 5 ns} 2940 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 170 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 3280 200 0 0 {name=l42 lab=PH1D}
-C {devices/lab_pin.sym} 3320 230 0 1 {name=l43 lab=xn}
-C {devices/lab_pin.sym} 3320 200 0 1 {name=l44 lab=VDD}
-T {min size, resets in under 5 ns} 3240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 170 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 3580 200 0 0 {name=l46 lab=outp_n}
-C {devices/lab_pin.sym} 3620 230 0 1 {name=l47 lab=set}
-C {devices/lab_pin.sym} 3620 200 0 1 {name=l48 lab=VDD}
-T {min size, the latch sees the same load every cycle} 3540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 470 0 1 {name=l49 lab=set}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l50 lab=outp_n}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 320 500 0 1 {name=l52 lab=VSS}
-T {min size, the latch sees the same load every cycle} 240 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 470 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l54 lab=outn_n}
-C {devices/lab_pin.sym} 620 530 0 1 {name=l55 lab=reset}
-C {devices/lab_pin.sym} 620 500 0 1 {name=l56 lab=VDD}
-T {min size, the latch sees the same load every cycle} 540 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l57 lab=reset}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l58 lab=outn_n}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l60 lab=VSS}
-T {min size, the latch sees the same load every cycle} 840 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M16 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l62 lab=reset}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l63 lab=decision_stack}
-C {devices/lab_pin.sym} 1220 500 0 1 {name=l64 lab=VDD}
-T {Wp=1.68 for the series pull-up} 1140 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=M17 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 1 {name=l65 lab=decision_stack}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l66 lab=decision_n}
-C {devices/lab_pin.sym} 1520 530 0 1 {name=l67 lab=decision}
-C {devices/lab_pin.sym} 1520 500 0 1 {name=l68 lab=VDD}
-T {Wp=1.68 for the series pull-up} 1440 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 1 {name=l69 lab=decision}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l70 lab=reset}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1820 500 0 1 {name=l72 lab=VSS}
-T {Wp=1.68 for the series pull-up} 1740 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l73 lab=decision}
-C {devices/lab_pin.sym} 2080 500 0 0 {name=l74 lab=decision_n}
-C {devices/lab_pin.sym} 2120 530 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 2120 500 0 1 {name=l76 lab=VSS}
-T {Wp=1.68 for the series pull-up} 2040 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=M20 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 470 0 1 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 2380 500 0 0 {name=l78 lab=set}
-C {devices/lab_pin.sym} 2420 530 0 1 {name=l79 lab=decision_n_stack}
-C {devices/lab_pin.sym} 2420 500 0 1 {name=l80 lab=VDD}
-T {Wp=1.68 for the series pull-up} 2340 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 500 0 0 {name=M21 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 470 0 1 {name=l81 lab=decision_n_stack}
-C {devices/lab_pin.sym} 2680 500 0 0 {name=l82 lab=decision}
-C {devices/lab_pin.sym} 2720 530 0 1 {name=l83 lab=decision_n}
-C {devices/lab_pin.sym} 2720 500 0 1 {name=l84 lab=VDD}
-T {Wp=1.68 for the series pull-up} 2640 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 500 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 470 0 1 {name=l85 lab=decision_n}
-C {devices/lab_pin.sym} 2980 500 0 0 {name=l86 lab=set}
-C {devices/lab_pin.sym} 3020 530 0 1 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 3020 500 0 1 {name=l88 lab=VSS}
-T {Wp=1.68 for the series pull-up} 2940 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 500 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 470 0 1 {name=l89 lab=decision_n}
-C {devices/lab_pin.sym} 3280 500 0 0 {name=l90 lab=decision}
-C {devices/lab_pin.sym} 3320 530 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 3320 500 0 1 {name=l92 lab=VSS}
-T {Wp=1.68 for the series pull-up} 3240 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 500 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 470 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 3580 500 0 0 {name=l94 lab=PH1B}
-C {devices/lab_pin.sym} 3620 530 0 1 {name=l95 lab=clk_n}
-C {devices/lab_pin.sym} 3620 500 0 1 {name=l96 lab=VDD}
-T {local clock, min size} 3540 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 1 {name=l97 lab=clk_n}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l98 lab=PH1B}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 320 800 0 1 {name=l100 lab=VSS}
-T {local clock, min size} 240 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l102 lab=clk_n}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l103 lab=clk_p}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l104 lab=VDD}
-T {local clock, min size} 540 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l105 lab=clk_p}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l106 lab=clk_n}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l108 lab=VSS}
-T {local clock, min size} 840 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l109 lab=master}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l110 lab=clk_n}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l111 lab=decision}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l112 lab=VSS}
-T {min size, open during PH1} 1140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l113 lab=decision}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l114 lab=clk_p}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l115 lab=master}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l116 lab=VDD}
-T {min size, open during PH1} 1440 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 770 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l118 lab=master}
-C {devices/lab_pin.sym} 1820 830 0 1 {name=l119 lab=master_n}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l120 lab=VDD}
-T {min size} 1740 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l121 lab=master_n}
-C {devices/lab_pin.sym} 2080 800 0 0 {name=l122 lab=master}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 2120 800 0 1 {name=l124 lab=VSS}
-T {min size} 2040 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M32 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l126 lab=master_n}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l127 lab=master_hold}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l128 lab=VDD}
-T {L=0.3 weak keeper} 2340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=M33 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l129 lab=master_hold}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l130 lab=master_n}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l132 lab=VSS}
-T {L=0.3 weak keeper} 2640 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 770 0 1 {name=l133 lab=master}
-C {devices/lab_pin.sym} 2980 800 0 0 {name=l134 lab=clk_p}
-C {devices/lab_pin.sym} 3020 830 0 1 {name=l135 lab=master_hold}
-C {devices/lab_pin.sym} 3020 800 0 1 {name=l136 lab=VSS}
-T {min size keeper switch} 2940 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 800 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 770 0 1 {name=l137 lab=master_hold}
-C {devices/lab_pin.sym} 3280 800 0 0 {name=l138 lab=clk_n}
-C {devices/lab_pin.sym} 3320 830 0 1 {name=l139 lab=master}
-C {devices/lab_pin.sym} 3320 800 0 1 {name=l140 lab=VDD}
-T {min size keeper switch} 3240 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 770 0 1 {name=l141 lab=slave}
-C {devices/lab_pin.sym} 3580 800 0 0 {name=l142 lab=clk_p}
-C {devices/lab_pin.sym} 3620 830 0 1 {name=l143 lab=master_n}
-C {devices/lab_pin.sym} 3620 800 0 1 {name=l144 lab=VSS}
-T {min size, open during PH2} 3540 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1070 0 1 {name=l145 lab=master_n}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l146 lab=clk_n}
-C {devices/lab_pin.sym} 320 1130 0 1 {name=l147 lab=slave}
-C {devices/lab_pin.sym} 320 1100 0 1 {name=l148 lab=VDD}
-T {min size, open during PH2} 240 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l149 lab=VDD}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l150 lab=slave}
-C {devices/lab_pin.sym} 620 1130 0 1 {name=l151 lab=slave_n}
-C {devices/lab_pin.sym} 620 1100 0 1 {name=l152 lab=VDD}
-T {min size} 540 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1070 0 1 {name=l153 lab=slave_n}
-C {devices/lab_pin.sym} 880 1100 0 0 {name=l154 lab=slave}
-C {devices/lab_pin.sym} 920 1130 0 1 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 920 1100 0 1 {name=l156 lab=VSS}
-T {min size} 840 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=M40 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1070 0 1 {name=l157 lab=VDD}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l158 lab=slave_n}
-C {devices/lab_pin.sym} 1220 1130 0 1 {name=l159 lab=slave_hold}
-C {devices/lab_pin.sym} 1220 1100 0 1 {name=l160 lab=VDD}
-T {L=0.3 weak keeper} 1140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M41 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1070 0 1 {name=l161 lab=slave_hold}
-C {devices/lab_pin.sym} 1480 1100 0 0 {name=l162 lab=slave_n}
-C {devices/lab_pin.sym} 1520 1130 0 1 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 1520 1100 0 1 {name=l164 lab=VSS}
-T {L=0.3 weak keeper} 1440 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1070 0 1 {name=l165 lab=slave}
-C {devices/lab_pin.sym} 1780 1100 0 0 {name=l166 lab=clk_n}
-C {devices/lab_pin.sym} 1820 1130 0 1 {name=l167 lab=slave_hold}
-C {devices/lab_pin.sym} 1820 1100 0 1 {name=l168 lab=VSS}
-T {min size keeper switch} 1740 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1070 0 1 {name=l169 lab=slave_hold}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l170 lab=clk_p}
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l171 lab=slave}
-C {devices/lab_pin.sym} 2120 1100 0 1 {name=l172 lab=VDD}
-T {min size keeper switch} 2040 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1100 0 0 {name=M44 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1070 0 1 {name=l173 lab=VDD}
-C {devices/lab_pin.sym} 2380 1100 0 0 {name=l174 lab=slave}
-C {devices/lab_pin.sym} 2420 1130 0 1 {name=l175 lab=D}
-C {devices/lab_pin.sym} 2420 1100 0 1 {name=l176 lab=VDD}
-T {50 fF load in 0.3 ns} 2340 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1070 0 1 {name=l177 lab=D}
-C {devices/lab_pin.sym} 2680 1100 0 0 {name=l178 lab=slave}
-C {devices/lab_pin.sym} 2720 1130 0 1 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} 2720 1100 0 1 {name=l180 lab=VSS}
-T {50 fF load in 0.3 ns} 2640 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1100 0 0 {name=M46 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 1070 0 1 {name=l181 lab=VDD}
-C {devices/lab_pin.sym} 2980 1100 0 0 {name=l182 lab=slave_n}
-C {devices/lab_pin.sym} 3020 1130 0 1 {name=l183 lab=DB}
-C {devices/lab_pin.sym} 3020 1100 0 1 {name=l184 lab=VDD}
-T {50 fF load in 0.3 ns} 2940 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 1100 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3320 1070 0 1 {name=l185 lab=DB}
-C {devices/lab_pin.sym} 3280 1100 0 0 {name=l186 lab=slave_n}
-C {devices/lab_pin.sym} 3320 1130 0 1 {name=l187 lab=VSS}
-C {devices/lab_pin.sym} 3320 1100 0 1 {name=l188 lab=VSS}
-T {50 fF load in 0.3 ns} 3240 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1100 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 1070 0 0 {name=l189 lab=PH1D}
-C {devices/lab_pin.sym} 3600 1130 0 0 {name=l190 lab=VSS}
-T {25 um clock route in the block} 3540 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1400 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 300 1370 0 0 {name=l191 lab=PH1B}
-C {devices/lab_pin.sym} 300 1430 0 0 {name=l192 lab=VSS}
-T {25 um clock route in the block} 240 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1400 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=l193 lab=outp_n}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=l194 lab=VSS}
-T {short route to the SR latch} 540 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1400 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 900 1370 0 0 {name=l195 lab=outn_n}
-C {devices/lab_pin.sym} 900 1430 0 0 {name=l196 lab=VSS}
-T {short route to the SR latch} 840 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1400 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l197 lab=decision}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l198 lab=VSS}
-T {route to the DFF} 1140 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1400 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1500 1370 0 0 {name=l199 lab=decision_n}
-C {devices/lab_pin.sym} 1500 1430 0 0 {name=l200 lab=VSS}
-T {balances decision} 1440 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1400 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 1800 1370 0 0 {name=l201 lab=D}
-C {devices/lab_pin.sym} 1800 1430 0 0 {name=l202 lab=VSS}
-T {output route in the block} 1740 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1400 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
-C {devices/lab_pin.sym} 2100 1370 0 0 {name=l203 lab=DB}
-C {devices/lab_pin.sym} 2100 1430 0 0 {name=l204 lab=VSS}
-T {output route in the block} 2040 1445 0 0 0.2 0.2 {}
+N -620 -150 -560 -150 {}
+N -620 -90 -620 -70 {}
+N -600 180 -200 180 {}
+N -560 -440 -560 -150 {}
+N -560 -440 1080 -440 {}
+N -560 -150 -560 -10 {}
+N -560 -10 -260 -10 {}
+N -480 -200 -420 -200 {}
+N -480 -80 -460 -80 {}
+N -480 400 -100 400 {}
+N -420 -200 -420 -110 {}
+N -420 -200 -260 -200 {}
+N -420 -50 -420 120 {}
+N -420 120 -300 120 {}
+N -320 -80 -300 -80 {}
+N -300 120 -160 120 {}
+N -260 -200 -260 -110 {}
+N -260 -200 -160 -200 {}
+N -260 -50 -260 -10 {}
+N -260 -10 -210 -10 {}
+N -210 -10 -160 -10 {}
+N -160 -200 -160 -110 {}
+N -160 -200 160 -200 {}
+N -160 -50 -160 -10 {}
+N -160 -10 -160 10 {}
+N -160 10 -160 30 {}
+N -160 10 120 10 {}
+N -160 90 -160 120 {}
+N -160 120 -160 150 {}
+N -160 210 -160 240 {}
+N -160 240 -80 240 {}
+N -120 -80 -120 -20 {}
+N -120 -20 -120 60 {}
+N -120 -20 160 -20 {}
+N -120 300 -100 300 {}
+N -100 300 -40 300 {}
+N -100 360 -100 400 {}
+N -100 400 0 400 {}
+N -80 240 0 240 {}
+N 0 240 0 270 {}
+N 0 240 160 240 {}
+N 0 330 0 400 {}
+N 0 400 720 400 {}
+N 120 -80 120 10 {}
+N 120 10 120 60 {}
+N 160 -200 160 -110 {}
+N 160 -200 260 -200 {}
+N 160 -50 160 -20 {}
+N 160 -20 160 -10 {}
+N 160 -10 160 30 {}
+N 160 -10 210 -10 {}
+N 160 90 160 120 {}
+N 160 120 160 150 {}
+N 160 120 300 120 {}
+N 160 210 160 240 {}
+N 200 180 600 180 {}
+N 210 -10 260 -10 {}
+N 260 -200 260 -110 {}
+N 260 -200 420 -200 {}
+N 260 -50 260 -10 {}
+N 260 -10 560 -10 {}
+N 300 -80 320 -80 {}
+N 300 120 420 120 {}
+N 420 -200 420 -110 {}
+N 420 -200 720 -200 {}
+N 420 -50 420 120 {}
+N 460 -80 480 -80 {}
+N 560 -10 680 -10 {}
+N 560 50 560 70 {}
+N 680 -80 680 -10 {}
+N 680 -10 680 280 {}
+N 720 -200 720 -110 {}
+N 720 -200 880 -200 {}
+N 720 -50 720 100 {}
+N 720 100 720 250 {}
+N 720 100 780 100 {}
+N 720 310 720 400 {}
+N 720 400 880 400 {}
+N 780 100 840 100 {}
+N 840 -80 840 100 {}
+N 840 100 840 280 {}
+N 880 -200 880 -110 {}
+N 880 -200 1120 -200 {}
+N 880 -50 880 -20 {}
+N 880 -20 880 10 {}
+N 880 70 880 160 {}
+N 880 160 880 200 {}
+N 880 160 1360 160 {}
+N 880 200 880 250 {}
+N 880 200 920 200 {}
+N 880 310 880 400 {}
+N 880 400 920 400 {}
+N 920 40 960 40 {}
+N 920 200 920 250 {}
+N 920 310 920 400 {}
+N 920 400 1000 400 {}
+N 960 40 960 130 {}
+N 960 130 960 280 {}
+N 960 130 1180 130 {}
+N 960 280 1000 280 {}
+N 1000 340 1000 400 {}
+N 1000 400 1120 400 {}
+N 1080 -440 1080 -80 {}
+N 1080 -80 1080 280 {}
+N 1120 -200 1120 -110 {}
+N 1120 -200 1280 -200 {}
+N 1120 -50 1120 100 {}
+N 1120 100 1120 250 {}
+N 1120 100 1180 100 {}
+N 1120 310 1120 400 {}
+N 1120 400 1280 400 {}
+N 1180 100 1240 100 {}
+N 1180 130 1280 130 {}
+N 1240 -80 1240 100 {}
+N 1240 100 1240 280 {}
+N 1280 -200 1280 -110 {}
+N 1280 -200 1680 -200 {}
+N 1280 -50 1280 -20 {}
+N 1280 -20 1280 10 {}
+N 1280 70 1280 130 {}
+N 1280 130 1280 200 {}
+N 1280 200 1280 250 {}
+N 1280 200 1320 200 {}
+N 1280 310 1280 400 {}
+N 1280 400 1320 400 {}
+N 1320 40 1360 40 {}
+N 1320 200 1320 250 {}
+N 1320 310 1320 400 {}
+N 1320 400 1420 400 {}
+N 1360 40 1360 160 {}
+N 1360 160 1360 280 {}
+N 1360 160 1420 160 {}
+N 1420 160 1470 160 {}
+N 1420 220 1420 400 {}
+N 1420 400 1680 400 {}
+N 1500 100 1500 120 {}
+N 1500 200 1500 220 {}
+N 1530 160 1560 160 {}
+N 1560 160 1560 350 {}
+N 1560 160 1590 160 {}
+N 1560 350 1960 350 {}
+N 1580 560 1720 560 {}
+N 1580 960 1660 960 {}
+N 1590 160 1640 160 {}
+N 1620 760 1660 760 {}
+N 1640 -80 1640 160 {}
+N 1640 160 1640 280 {}
+N 1660 760 1680 760 {}
+N 1660 820 1660 960 {}
+N 1660 960 1720 960 {}
+N 1680 -200 1680 -110 {}
+N 1680 -200 1820 -200 {}
+N 1680 -50 1680 -20 {}
+N 1680 -20 1680 100 {}
+N 1680 -20 1740 -20 {}
+N 1680 100 1680 250 {}
+N 1680 100 1780 100 {}
+N 1680 310 1680 400 {}
+N 1680 400 1820 400 {}
+N 1680 640 1680 760 {}
+N 1680 760 1680 880 {}
+N 1720 560 1720 610 {}
+N 1720 560 1880 560 {}
+N 1720 670 1720 760 {}
+N 1720 760 1720 850 {}
+N 1720 760 1780 760 {}
+N 1720 910 1720 960 {}
+N 1720 960 1880 960 {}
+N 1740 -20 2000 -20 {}
+N 1780 -80 1780 100 {}
+N 1780 100 1780 280 {}
+N 1780 760 1840 760 {}
+N 1820 -200 1820 -110 {}
+N 1820 -200 2200 -200 {}
+N 1820 -50 1820 130 {}
+N 1820 130 1820 160 {}
+N 1820 160 1820 250 {}
+N 1820 160 1870 160 {}
+N 1820 310 1820 400 {}
+N 1820 400 2200 400 {}
+N 1840 640 1840 760 {}
+N 1840 760 1840 880 {}
+N 1880 560 1880 610 {}
+N 1880 670 1880 760 {}
+N 1880 760 1880 850 {}
+N 1880 760 1940 760 {}
+N 1880 910 1880 960 {}
+N 1900 100 1900 120 {}
+N 1900 200 1900 220 {}
+N 1930 160 1960 160 {}
+N 1960 160 1960 350 {}
+N 2000 -20 2000 160 {}
+N 2000 160 2030 160 {}
+N 2060 100 2060 120 {}
+N 2060 200 2060 220 {}
+N 2090 160 2100 160 {}
+N 2100 160 2100 350 {}
+N 2100 160 2120 160 {}
+N 2100 350 2480 350 {}
+N 2120 160 2160 160 {}
+N 2160 -80 2160 160 {}
+N 2160 160 2160 280 {}
+N 2200 -200 2200 -110 {}
+N 2200 -200 2340 -200 {}
+N 2200 -50 2200 -20 {}
+N 2200 -20 2200 100 {}
+N 2200 -20 2260 -20 {}
+N 2200 100 2200 250 {}
+N 2200 100 2300 100 {}
+N 2200 310 2200 400 {}
+N 2200 400 2340 400 {}
+N 2260 -20 2560 -20 {}
+N 2300 -80 2300 100 {}
+N 2300 100 2300 280 {}
+N 2340 -200 2340 -110 {}
+N 2340 -200 2600 -200 {}
+N 2340 -50 2340 130 {}
+N 2340 130 2340 160 {}
+N 2340 160 2340 250 {}
+N 2340 160 2390 160 {}
+N 2340 310 2340 400 {}
+N 2340 400 2600 400 {}
+N 2420 100 2420 120 {}
+N 2420 200 2420 220 {}
+N 2450 160 2480 160 {}
+N 2480 160 2480 230 {}
+N 2480 230 2480 350 {}
+N 2480 230 2720 230 {}
+N 2560 -80 2560 -20 {}
+N 2560 -20 2560 280 {}
+N 2600 -200 2600 -110 {}
+N 2600 -200 2760 -200 {}
+N 2600 -50 2600 160 {}
+N 2600 160 2600 250 {}
+N 2600 160 2920 160 {}
+N 2600 310 2600 400 {}
+N 2600 400 2760 400 {}
+N 2720 -80 2720 230 {}
+N 2720 230 2720 280 {}
+N 2760 -200 2760 -110 {}
+N 2760 -200 2920 -200 {}
+N 2760 -50 2760 60 {}
+N 2760 60 2760 250 {}
+N 2760 60 2880 60 {}
+N 2760 310 2760 400 {}
+N 2760 400 2880 400 {}
+N 2880 60 2960 60 {}
+N 2880 120 2880 400 {}
+N 2880 400 2920 400 {}
+N 2920 160 2960 160 {}
+N 2920 220 2920 400 {}
+C {devices/ipin.sym} -600 180 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 600 180 0 1 {name=p2 lab=INN}
+C {devices/ipin.sym} -600 500 0 0 {name=p3 lab=PH1D}
+C {devices/ipin.sym} -600 540 0 0 {name=p4 lab=PH1B}
+C {devices/opin.sym} 2960 60 0 0 {name=p5 lab=D}
+C {devices/opin.sym} 2960 160 0 0 {name=p6 lab=DB}
+C {devices/iopin.sym} -480 -200 0 1 {name=p7 lab=VDD}
+C {devices/iopin.sym} -480 400 0 1 {name=p8 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 300 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -180 180 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -140 60 0 1 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -140 -80 0 1 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} -280 -80 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} -440 -80 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {devices/lab_pin.sym} -320 -80 0 0 {name=l1 lab=PH1D}
+C {devices/lab_pin.sym} -480 -80 0 0 {name=l2 lab=PH1D}
+C {sky130_fd_pr/nfet3_01v8.sym} 180 180 0 1 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 60 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 140 -80 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 -80 0 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 440 -80 0 1 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {devices/lab_pin.sym} 320 -80 0 1 {name=l3 lab=PH1D}
+C {devices/lab_pin.sym} 480 -80 0 1 {name=l4 lab=PH1D}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l5 lab=PH1D}
+C {devices/lab_wire.sym} -80 240 0 0 {name=l6 lab=tail}
+C {devices/lab_wire.sym} -300 120 0 0 {name=l7 lab=xp}
+C {devices/lab_wire.sym} 300 120 0 1 {name=l8 lab=xn}
+C {devices/lab_wire.sym} -210 -10 0 0 {name=l9 lab=outp_n}
+C {devices/lab_wire.sym} 210 -10 0 1 {name=l10 lab=outn_n}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 -80 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 280 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -80 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 280 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 860 -80 0 0 {name=M16 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 900 40 0 1 {name=M17 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 860 280 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 940 280 0 1 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1260 -80 0 0 {name=M20 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1300 40 0 1 {name=M21 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1260 280 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1340 280 0 1 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_wire.sym} 880 -20 0 0 {name=l11 lab=decision_stack}
+C {devices/lab_wire.sym} 1280 -20 0 0 {name=l12 lab=decision_n_stack}
+C {devices/lab_wire.sym} 780 100 0 0 {name=l13 lab=reset}
+C {devices/lab_wire.sym} 1180 100 0 0 {name=l14 lab=set}
+C {devices/lab_wire.sym} 1180 130 0 0 {name=l15 lab=decision_n}
+C {devices/lab_wire.sym} 1420 160 0 0 {name=l16 lab=decision}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 140 1 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 180 3 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1660 -80 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1660 280 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_wire.sym} 1590 160 0 0 {name=l17 lab=master}
+C {sky130_fd_pr/pfet3_01v8.sym} 1800 -80 0 0 {name=M32 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1800 280 0 0 {name=M33 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1900 140 1 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 180 3 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {devices/lab_wire.sym} 1820 130 0 0 {name=l18 lab=master_hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 2060 140 1 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 180 3 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {devices/lab_wire.sym} 1740 -20 0 0 {name=l19 lab=master_n}
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 -80 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2180 280 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_wire.sym} 2120 160 0 0 {name=l20 lab=slave}
+C {sky130_fd_pr/pfet3_01v8.sym} 2320 -80 0 0 {name=M40 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2320 280 0 0 {name=M41 L=0.3 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2420 140 1 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2420 180 3 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {devices/lab_wire.sym} 2340 130 0 0 {name=l21 lab=slave_hold}
+C {sky130_fd_pr/pfet3_01v8.sym} 2580 -80 0 0 {name=M46 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2580 280 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_wire.sym} 2260 -20 0 0 {name=l22 lab=slave_n}
+C {sky130_fd_pr/pfet3_01v8.sym} 2740 -80 0 0 {name=M44 L=0.15 W=1.68 nf=1 mult=1 ad="'1.68*0.29'" pd="'2*(1.68+0.29)'" as="'1.68*0.29'" ps="'2*(1.68+0.29)'" nrd="'0.29/1.68'" nrs="'0.29/1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2740 280 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_pin.sym} 1500 100 1 0 {name=l23 lab=clk_n}
+C {devices/lab_pin.sym} 1500 220 3 0 {name=l24 lab=clk_p}
+C {devices/lab_pin.sym} 1900 100 1 0 {name=l25 lab=clk_p}
+C {devices/lab_pin.sym} 1900 220 3 0 {name=l26 lab=clk_n}
+C {devices/lab_pin.sym} 2060 100 1 0 {name=l27 lab=clk_p}
+C {devices/lab_pin.sym} 2060 220 3 0 {name=l28 lab=clk_n}
+C {devices/lab_pin.sym} 2420 100 1 0 {name=l29 lab=clk_n}
+C {devices/lab_pin.sym} 2420 220 3 0 {name=l30 lab=clk_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 640 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 880 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1860 640 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1860 880 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {devices/lab_pin.sym} 1580 560 0 0 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 1580 960 0 0 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1620 760 0 0 {name=l33 lab=PH1B}
+C {devices/lab_wire.sym} 1780 760 0 0 {name=l34 lab=clk_n}
+C {devices/lab_pin.sym} 1940 760 0 1 {name=l35 lab=clk_p}
+C {devices/capa.sym} -100 330 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/capa.sym} 1660 790 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/capa.sym} -620 -120 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} -620 -70 0 0 {name=l36 lab=VSS}
+C {devices/capa.sym} 560 20 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/lab_pin.sym} 560 70 0 0 {name=l37 lab=VSS}
+C {devices/capa.sym} 1420 190 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/capa.sym} 1000 310 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/capa.sym} 2880 90 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {devices/capa.sym} 2920 190 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+T {M8-M11 0.42/0.15,
+reset in under 5 ns} -520 -390 0 0 0.2 0.2 {}
+T {M4-M7 1/0.15,
+latch gain at ss} -240 -390 0 0 0.2 0.2 {}
+T {M2, M3 4/0.5 for an offset sigma near 4 mV} -470 255 0 0 0.2 0.2 {}
+T {M1 1/0.15, slow integration
+for low noise} 30 290 0 0 0.2 0.2 {}
+T {M12-M15 minimum size, so
+the latch sees the same
+load every cycle} 650 -390 0 0 0.2 0.2 {}
+T {M16-M23 NOR latch, 1.68/0.15
+PMOS for the series pull-up} 1170 -390 0 0 0.2 0.2 {}
+T {M28, M29 minimum
+size, open during PH1} 1440 -390 0 0 0.2 0.2 {}
+T {M30, M31
+minimum size} 1640 -390 0 0 0.2 0.2 {}
+T {M32, M33 L 0.3,
+weak keeper} 1770 -390 0 0 0.2 0.2 {}
+T {M34, M35 minimum
+keeper switch} 1880 -330 0 0 0.2 0.2 {}
+T {M36, M37 minimum
+size, open during PH2} 2020 -390 0 0 0.2 0.2 {}
+T {M38, M39
+minimum size} 2170 -330 0 0 0.2 0.2 {}
+T {M40, M41 L 0.3,
+weak keeper} 2290 -390 0 0 0.2 0.2 {}
+T {M42, M43 minimum
+keeper switch} 2400 -330 0 0 0.2 0.2 {}
+T {M44-M47 Wp 1.68,
+Wn 0.84, 50 fF
+in 0.3 ns} 2560 -390 0 0 0.2 0.2 {}
+T {LOCAL CLOCK} 1580 480 0 0 0.3 0.3 {}
+T {M24-M27 minimum size} 1960 640 0 0 0.2 0.2 {}
+T {Cw1 25 um route} -270 330 0 0 0.2 0.2 {}
+T {Cw2 25 um
+route} 1670 830 0 0 0.2 0.2 {}
+T {Cw3 short route
+to the SR latch} -780 -140 0 0 0.2 0.2 {}
+T {Cw4 short route
+to the SR latch} 580 90 0 0 0.2 0.2 {}
+T {Cw5 route
+to the DFF} 1430 240 0 0 0.2 0.2 {}
+T {Cw6 balances
+decision} 1010 330 0 0 0.2 0.2 {}
+T {Cw7, Cw8 output
+route in the block} 2800 300 0 0 0.2 0.2 {}
