@@ -12,7 +12,7 @@ CORE_LEAVES := int1 g2 g2bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout sim fit-k1 review-r1 test clean FORCE
+.PHONY: all netlist layout sim fit-k1 model model-noise model-k2 review-r1 test clean FORCE
 .PRECIOUS: build/bench/%/$(CORNER)/run.sp
 
 all: netlist
@@ -70,6 +70,27 @@ sim: $(NETLISTS) build/schematic/penny_gauge_top.spice
 fit-k1: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice build/layout/core.gds
 	signoff sim signoff/penny_gauge.toml loop_fit --corner $(CORNER)
 
+# PYTHON MODEL AT ONE CORNER
+# The model bench fits the model to the extracted core through signoff. The noise and k2 sweeps
+# use the parameters of that run, which a later model run at another corner removes.
+MODEL_DIR = build/signoff/penny_gauge.sim.model/spec/model/$(CORNER)
+MODEL_INPUTS := $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice build/layout/core.gds \
+	penny_gauge/model.py penny_gauge/spectrum.py $(wildcard benches/model_*) benches/loop.spice benches/comparator_offset.sp
+
+model: $(MODEL_INPUTS)
+	signoff sim signoff/penny_gauge.toml model --corner $(CORNER)
+	@test -s $(MODEL_DIR)/parameters.json || { echo "the model bench wrote no parameters"; exit 1; }
+
+$(MODEL_DIR)/parameters.json: $(MODEL_INPUTS)
+	signoff sim signoff/penny_gauge.toml model --corner $(CORNER)
+	@test -s $@ || { echo "the model bench wrote no parameters"; exit 1; }
+
+model-noise: $(MODEL_DIR)/parameters.json
+	$(PYTHON) -m penny_gauge.model noise $<
+
+model-k2: $(MODEL_DIR)/parameters.json
+	$(PYTHON) -m penny_gauge.model k2 $<
+
 # DESIGN REVIEW R1: SAME DENSITY FROM A CLK-HIGH AND A CLK-LOW START AT SS
 R1_RUNS := $(foreach level,0 1,build/review/r1/clk_high_$(level))
 
@@ -80,6 +101,37 @@ review-r1: $(NETLISTS) build/schematic/penny_gauge_top.spice
 		(cd $$run && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
 	@for run in $(R1_RUNS); do echo "$$run"; $(PYTHON) -m penny_gauge.measure density $$run/bitstream.txt --clocks 256 || exit 1; done
+
+# TEST-MODE COUNTER
+.PHONY: counter flow
+
+counter:
+	$(PYTHON) -m penny_gauge.counter --out build/counter
+
+flow:
+	flow/flow.sh build/flow
+
+# TEST-MODE COUNT OVER MISMATCH
+# The 20 seeds of each corner through signoff, two samples at a time by default.
+TESTMODE_JOBS ?= 2
+
+.PHONY: testmode
+testmode: $(NETLISTS) build/schematic/core.spice build/layout/core.gds
+	@mkdir -p build/testmode
+	@status=0; for corner in tt ss ff; do \
+		signoff sim signoff/penny_gauge.toml testmode --corner $$corner --samples 20 -j $(TESTMODE_JOBS) \
+			--out build/testmode/$$corner > build/testmode/$$corner.log 2>&1 || { tail -n 20 build/testmode/$$corner.log; exit 1; }; \
+		grep -E '^row testmode_count' build/testmode/$$corner.log | sed -e 's/^row /PASS /' -e '/, met/!s/^PASS /FAIL /'; \
+		grep -E '^row testmode_count' build/testmode/$$corner.log | grep -qv ', met' && status=1; \
+		[ $$(grep -cE '^row testmode_count' build/testmode/$$corner.log) -eq 2 ] || { echo "$$corner: a test-mode row was not measured"; status=1; }; \
+	done; exit $$status
+
+# DATASHEET
+# Written from the last sign-off runs of both configurations (make test), and the model's fits there.
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m penny_gauge.datasheet --run build/signoff/penny_gauge --core build/signoff/core \
+		--out doc/datasheet.md --plots doc
 
 # TESTS AND SIGN-OFF
 test: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice build/layout/core.gds

@@ -7,6 +7,11 @@
 .param clk_high=0
 .param clk_delay={tclk/2*(1-clk_high)} $ first CLK rise, modulo tclk
 
+* KLU solves the loop in about 15 % less CPU than Sparse 1.3. A 256-clock run at tt and x = 0.4 gave
+* 178 ones with either solver, while single bits differed from clock 32 on, where round-off moves a
+* decision on an input of microvolts.
+.option klu
+
 Vdd VDD 0 {vdd}
 Vrefp refp_source 0 {vrefp}
 Rrefp refp_source VREFP 1k
@@ -90,6 +95,9 @@ Vss VSS 0 0
 .nodeset v(xcore.xint1.RP)={vcm} v(xcore.xint1.RN)={vcm}
 .ic v(xcore.xint1.T1P)={vcm+c1_step} v(xcore.xint1.T1N)={vcm-c1_step}
 .ic v(V2P)={v2cm+c2_step} v(V2N)={v2cm-c2_step}
+* PH2D holds S3 closed at the start, so G2's outputs start on the C2 tops. Left free, one operating
+* point at ss put G2N at 3.1 V, above the supply, and the loop then never took DOUT high.
+.ic v(G2P)={v2cm+c2_step} v(G2N)={v2cm-c2_step}
 .ic v(xcomp.outp_n)={vdd*(1-clk_high*dstart)} v(xcomp.outn_n)={vdd*(1-clk_high*(1-dstart))}
 .ic v(xcomp.decision)={dstart*vdd} v(xcomp.decision_n)={(1-dstart)*vdd}
 .ic v(xcomp.master)={dstart*vdd} v(xcomp.master_n)={(1-dstart)*vdd}

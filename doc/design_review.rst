@@ -48,29 +48,34 @@ wire loads.
      - The noise budget counted only R1, while G2's noise adds at v1 and the comparator's noise is
        divided by only about 1.7 in band.
      - Blocks or sits on the 72 dB row
-     - Budget per source in the plan. The model that adds them is not built yet.
-     - The model's peak SNDR with each noise source alone, at every corner (pending: model).
+     - The model adds each source as an estimate from .noise (R1 branch with 4kT·R1, G2 with R2,
+       the comparator's input pair). The comparator's estimate is 0.52 to 1.19 mV against the plan's
+       0.5 mV, and it is the source that sets the SNDR (75.0 dB alone at ff). The peak SNDR with all
+       sources is above the 72 dB row at every corner and misses the 78 dB stretch row.
+     - ``make model-noise CORNER=..`` (recorded in doc/model.md) and the sndr_peak row in CI.
    * - R5
      - The quantization floor of the leaky loop moves with α, and a poor k2 either goes unstable at
        ff or costs density and sine gain at ss.
      - Blocks SNDR at ff, density and sine gain at ss
      - C1 is 14.4 pF and k2 is 0.131 to 0.134 over the corners. With G2 = 5.92 and α1 = 0.0088 at
        ff, G2·α1/k2 is 0.39, inside the plan's 0.6.
-     - The modulator deck at ss with x = ±0.4 (density rows). The model's k2 sweep is pending with
-       the model.
+     - The modulator deck at ss with x = ±0.4 (density rows), the int2_k2 row on the int2 step bench
+       with its fault c2b_two_units, and ``make model-k2`` (doc/model.md).
    * - R6
      - ngspice treats the res_xhigh_po body as noiseless, so a .noise run of the R1 branch misses
        most of its noise and the model would report SNDR far too high.
      - Blocks SNDR, because it could pass falsely
      - The model must add 4kT·R for each poly resistor at its simulated resistance.
      - benches/res_noise.sp at tt: 995 kΩ, output noise 2.25e-4 of 4kT·R (only the head resistors
-       are noisy). The model's test against 0.9 × 4kT·R1 is pending with the model.
+       are noisy). The model bench fails when its R1 noise is below 0.9 × 4kT·R1, and a unit test
+       checks that check.
    * - R7
      - If TM and START rise on the same clock, the counter counts the loop's recovery from the
        previous input and good parts fail PASS.
      - Good parts fail in production
-     - The counter lets 256 clocks pass after START, then counts 1024.
-     - Test-mode cases from settled states at 0, ±1, ±1.5 and ±2 FS (pending: testmode, counter).
+     - The counter lets 512 clocks pass after START (A8), then counts 1024.
+     - The testmode bench, from settled states at 0, ±1, ±1.5 and ±2 FS with TM and START on the
+       same clock, 20 seeds at tt, ss and ff.
    * - R8
      - The CI estimate undercounted the runs the rows imply.
      - Degrades the 30-minute aim
@@ -127,7 +132,8 @@ wire loads.
        from the circuit's while agreeing on DC densities.
      - Wrong SNDR from the model
      - The plan states that int1 sees d[n−1] and int2 d[n].
-     - Pending with the model: a test of the first integrator's delay, and the agreement row.
+     - A unit test that int1's feedback uses the bit decided one clock earlier and int2's the
+       present one, and the agreement row at every corner.
    * - A4
      - The input-to-feedback ratio k1 was 1.02 to 1.03 in the loop. S1's channel charge is drawn
        from C1 when S1 closes at a top-plate level set by d, and the part that S1 returns to the R1
@@ -169,8 +175,9 @@ wire loads.
      - After ±2 of full scale a 256-clock wait is too short on cold silicon, whose resistors are
        about 17 % higher than ngspice shows.
      - Good parts fail PASS in production
-     - The counter waits 512 clocks after START.
-     - Pending with the counter and the test-mode bench.
+     - The counter waits 512 clocks after START. The testmode bench also runs with α scaled to the
+       resistance at −40 C and 85 C and prints the clock of the first toggle.
+     - The testmode_count and testmode_count_tempco rows, 20 seeds at tt, ss and ff.
    * - A9
      - The gain error was measured with d from a source once in 30 clocks, while in the loop the
        DFF moves d just after PH1D starts to fall.
@@ -195,5 +202,7 @@ wire loads.
      - The 0.1 ns timestep marks cover only the φ1d edge and 3.4 ns of regeneration at each corner
        (40 marks a clock instead of 100), which took a 256-clock run at tt from 260 s to 170 s of
        CPU. The decisions matched a 50 ps run for 128 clocks at tt and ff and 107 at ss, where the
-       first difference came at v2 = −0.9 µV.
+       first difference came at v2 = −0.9 µV. The whole-modulator decks use KLU, about 15 % less
+       CPU than Sparse 1.3 with the same density. Each test-mode sample runs both offset decks in
+       one ngspice process and takes only the offsets, G2 and the resistances from it.
      - The run-time report that .ci/run prints, with its total held to 150 CPU-minutes.

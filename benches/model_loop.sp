@@ -1,0 +1,30 @@
+penny-gauge modulator, v1, v2 and d of every clock for the model's integrator fits
+.include spice/core.spice
+.include build/schematic/penny_gauge_top.spice
+.include benches/loop.spice
+.param xin=0.4
+.csparam clocks=128
+.csparam period={1/fclk}
+.csparam supply={vdd}
+.csparam clk_start={clk_delay}
+
+Vinp inp_source 0 {vcm+xin*(vrefp-vrefn)/2}
+Vinn inn_source 0 {vcm-xin*(vrefp-vrefn)/2}
+
+.control
+set num_threads=1
+save DOUT CLK PH1D PH2D v(xcore.xint1.T1P) v(xcore.xint1.T1N) v(V2P) v(V2N)
+let tstop = clk_start + period*(clocks+0.25)
+
+* At ff the poly body model's first Newton step on the drawn core's floating R1 joints can still
+* overflow, so there the operating point starts from gmin stepping. At ss that start stalled the
+* loop, so it is kept to the high supply.
+if supply gt 1.9
+  option noopiter
+end
+tran 0.5n $&tstop 0 2n
+
+.include benches/model_samples.spice
+rusage
+.endc
+.end

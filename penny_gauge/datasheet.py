@@ -1,0 +1,323 @@
+"""Datasheet of the modulator from the last sign-off runs and the model's fitted parameters."""
+
+import argparse
+import csv
+import datetime
+import json
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+from penny_gauge import model, spectrum
+from penny_gauge.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+MODEL_BENCHES = {"model", "testmode"}
+# Benches of leaves that are not drawn; every other transistor bench runs the extracted core
+SCHEMATIC_BENCHES = {"comparator", "comparator_offset", "int2_step"}
+LOGIC_BENCHES = {"counter": "RTL, Icarus", "flow": "routed, OpenROAD"}
+DENSITY_INPUTS = np.linspace(-0.8, 0.8, 33)
+
+PORTS = [
+    ("VDD, VSS", "supply", "1.62 to 1.98 V", "core supply"),
+    ("VINP, VINN", "input", "0.9 V ± 0.3 V", "differential input, full scale ±0.6 V"),
+    ("VREFP, VREFN, VCM", "input", "1.2, 0.6, 0.9 V", "references and common mode"),
+    ("CLK", "input", "CMOS", "5.12 MHz, 50 % duty"),
+    ("TM", "input", "CMOS", "1 shorts the input to VCM"),
+    ("DOUT", "output", "CMOS", "bitstream, 1 for a positive input"),
+]
+
+COUNTER_PORTS = [
+    ("CLK", "input", "modulator clock, counts on the rising edge"),
+    ("RST_N", "input", "asynchronous reset, active low"),
+    ("START", "input", "starts a test: 512 clocks of wait, then 1024 clocks of count"),
+    ("BIT_IN", "input", "DOUT of the modulator"),
+    ("COUNT[10:0]", "output", "ones counted over the 1024 clocks"),
+    ("DONE", "output", "count complete"),
+    ("PASS", "output", "count inside 492 to 532"),
+]
+
+CONDITIONS = [
+    ("Supply", "1.62 to 1.98 V"),
+    ("Temperature", "−40 to 85 C"),
+    ("Clock", "5.12 MHz"),
+    ("Signal band", "10 kHz (oversampling ratio 256)"),
+    ("References", "VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V, each through 1 kΩ in the benches"),
+    ("Sign-off corners", "tt at 1.8 V and 27 C; ss at 1.62 V and −40 C with resistors and capacitors high; "
+                         "ff at 1.98 V and 85 C with resistors and capacitors low"),
+]
+
+BLOCK_DIAGRAM = """\
+ VINP, VINN ── TM mux ── R1 ── S1 ──┬── S2 ── G2 (about 6) ──┬── comparator ── DFF ── DOUT
+                                    C1                       C2a, C2b    (StrongARM, SR latch)
+                   bottoms: VREFP or VREFN by d[n-1], VCM    bottoms of C2b: VREFP or VREFN by d[n]
+ CLK ── phase generator ── φ1, φ1d, φ2, φ2d and their complements
+ DOUT ── test-mode counter (512 clocks of wait, 1024 of count) ── COUNT, DONE, PASS"""
+
+
+# INPUTS
+def read_rows(paths):
+    """Every [[spec]] row of the configurations and the files they include, by name."""
+    rows = {}
+    for path in paths:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    """Per-row values of a sign-off run, with where each was taken and on which netlist."""
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+    return values
+
+
+def read_report(folder):
+    path = pathlib.Path(folder) / "report.json"
+    if not path.is_file():
+        raise MeasureError(f"no sign-off report at {path}: run `make test` or `signoff run` first")
+    report = json.loads(path.read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return report, items, stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def read_pending(path):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+# TABLES
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}{unit}")
+    text = " and ".join(parts)
+    if row.get("statistic"):
+        text = f"{row['statistic']} {text} over {row.get('samples')} seeds"
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
+    if bench in MODEL_BENCHES:
+        return "model, extracted-core parameters"
+    if bench == "agreement":
+        return "model against extracted"
+    if bench in SCHEMATIC_BENCHES:
+        return "schematic"
+    return "extracted"
+
+
+def results_table(rows, items, values, run):
+    lines = ["| Row | Limit | Worst figure | Source | Status |", "|---|---|---|---|---|"]
+    for name, row in rows.items():
+        item = items.get(name)
+        if item is None:
+            figure, status = "not run", "open"
+        else:
+            figure = re.sub(r" \(at (least|most) [^)]*\)", "", item["text"].split(";")[0])
+            status = {"pass": "met"}.get(item["status"], "unmet")
+        lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {figure} | {source(row)} | {status} |")
+    lines.append("")
+    lines.append(f"Figures from {run}.")
+    return "\n".join(lines)
+
+
+# PLOTS
+def corner_parameters(run_folder):
+    parameters = {}
+    for corner in CORNERS:
+        path = pathlib.Path(run_folder) / "spec" / "model" / corner / "parameters.json"
+        if not path.is_file():
+            raise MeasureError(f"no fitted parameters at {path}")
+        parameters[corner] = model.load(path)
+    return parameters
+
+
+def transistor_densities(values):
+    points = {corner: [] for corner in CORNERS}
+    for name in ("density_m04", "density_0", "density_p04"):
+        for record in values.get(name, []):
+            corner = record["where"].split()[0].split("/")[0]
+            if corner in points:
+                xin = {"density_m04": -0.4, "density_0": 0.0, "density_p04": 0.4}[name]
+                points[corner].append((xin, float(record["value"])))
+    return points
+
+
+def plots(parameters, values, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = pathlib.Path(folder)
+    written = []
+
+    # SNDR AGAINST AMPLITUDE
+    figure, axes = plt.subplots(figsize=(6, 4))
+    peaks = {}
+    for corner, p in parameters.items():
+        sndrs, best = model.sweep(p)
+        peaks[corner] = best
+        axes.plot(model.SWEEP_DBFS, sndrs, marker="o", label=f"{corner}, peak {best[1]:.1f} dB")
+    axes.set_xlabel("Input amplitude (dBFS)")
+    axes.set_ylabel("SNDR in 10 kHz (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    written.append(folder / "datasheet_sndr.png")
+    figure.savefig(written[-1], dpi=100)
+    plt.close(figure)
+
+    # SPECTRUM AT PEAK, WORST CORNER
+    worst = min(peaks, key=lambda corner: peaks[corner][1])
+    level = peaks[worst][0]
+    p = parameters[worst]
+    sndr, bits, _ = model.sine_sndr(p, level)
+    power = spectrum.power_spectrum(spectrum.bits_to_levels(bits))
+    frequency = np.arange(power.size) * p.fclk / bits.size
+    full_scale = power.max()
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.6)
+    axes.axvline(model.BAND, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Power relative to the tone (dB)")
+    axes.set_title(f"{worst}, {level:g} dBFS, SNDR {sndr:.1f} dB, {bits.size} clocks")
+    axes.set_ylim(-160, 5)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    written.append(folder / "datasheet_spectrum.png")
+    figure.savefig(written[-1], dpi=100)
+    plt.close(figure)
+
+    # ONES DENSITY AGAINST INPUT
+    measured = transistor_densities(values)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner, p in parameters.items():
+        line = axes.plot(DENSITY_INPUTS, [model.density(p, x) for x in DENSITY_INPUTS], label=f"model {corner}")
+        if measured[corner]:
+            xs, ys = zip(*measured[corner])
+            axes.plot(xs, ys, linestyle="none", marker="s", color=line[0].get_color(),
+                      label=f"transistors {corner}")
+    axes.plot(DENSITY_INPUTS, (1 + DENSITY_INPUTS) / 2, color="grey", linewidth=0.8, linestyle=":", label="(1 + x)/2")
+    axes.set_xlabel("Input x (fraction of full scale)")
+    axes.set_ylabel(f"Ones density over {model.AGREEMENT_CLOCKS} clocks")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    written.append(folder / "datasheet_density.png")
+    figure.savefig(written[-1], dpi=100)
+    plt.close(figure)
+    return written, worst, level
+
+
+# DOCUMENT
+def write(args):
+    rows = read_rows([args.limits, args.config])
+    core_rows = read_rows([args.core_limits])
+    report, items, stamp = read_report(args.run)
+    core_report, core_items, core_stamp = read_report(args.core)
+    values = read_values(pathlib.Path(args.run) / "spec" / "values.csv")
+    core_values = read_values(pathlib.Path(args.core) / "spec" / "values.csv")
+    pending = read_pending(args.pending)
+    parameters = corner_parameters(args.run)
+    written, worst, level = plots(parameters, values, args.plots)
+    run = f"the sign-off run of {stamp} (`signoff run signoff/penny_gauge.toml`, verdict {report['verdict']}, commit {commit()})"
+    core_run = f"the sign-off run of {core_stamp} (`signoff run signoff/core.toml`, verdict {core_report['verdict']})"
+    area = core_report["figures"].get("core.area_um2")
+    wiring = core_report["figures"].get("core.wiring_fF")
+
+    text = []
+    text.append("# penny-gauge datasheet\n")
+    text.append(
+        "penny-gauge is a second-order passive sigma-delta modulator on SKY130 for the current and voltage "
+        "monitor of a battery. It turns a ±0.6 V differential input into a 1-bit stream at 5.12 MHz for a "
+        "10 kHz band. Both integrators are switched RC branches under ultra incomplete settling, so the loop "
+        "has no operational amplifier, and G2, a resistor-loaded differential pair, is its only gain stage. "
+        "A test mode shorts the input to the common mode, and a counter checks the ones count.\n")
+    text.append("## Block diagram\n")
+    text.append("```\n" + BLOCK_DIAGRAM + "\n```\n")
+    text.append("## Ports\n")
+    text.append("| Port | Direction | Level | Function |\n|---|---|---|---|")
+    text.extend(f"| {a} | {b} | {c} | {d} |" for a, b, c, d in PORTS)
+    text.append("\nThe test-mode counter (rtl/tm_counter.sv) is a separate digital block.\n")
+    text.append("| Port | Direction | Function |\n|---|---|---|")
+    text.extend(f"| {a} | {b} | {c} |" for a, b, c in COUNTER_PORTS)
+    text.append("\n## Operating conditions\n")
+    text.append("| Condition | Value |\n|---|---|")
+    text.extend(f"| {a} | {b} |" for a, b in CONDITIONS)
+    text.append("\n## Results\n")
+    text.append(
+        "Each figure is the worst over the corners (or the statistic over the mismatch seeds) and names its "
+        "source: model (the Python model with parameters fitted to the extracted core at that corner), "
+        "schematic (a leaf with estimated wire loads), or extracted (the drawn core from its layout, with the "
+        "other leaves from their schematics). Noise in the model is an estimate from .noise, with 4kT·R added "
+        "for every poly resistor.\n")
+    text.append(results_table(rows, items, values, run))
+    text.append("\n### Drawn core\n")
+    text.append(results_table(core_rows, core_items, core_values, core_run))
+    if area is not None and wiring is not None:
+        text.append(f"\nThe core takes {area:,.0f} µm² and carries {wiring:,.0f} fF of wiring capacitance ({core_run}).\n")
+    text.append("\n## Open rows\n")
+    text.append("These rows and parts are not met or not built yet, and stand in signoff/pending with their reasons.\n")
+    text.append("| Item | Reason |\n|---|---|")
+    text.extend(f"| {key} | {reason} |" for key, reason in pending)
+    text.append("\n## Curves\n")
+    text.append(f"Model curves use the parameters that the model bench fitted at each corner in {run}, "
+                f"with records of {model.SWEEP_CLOCKS} clocks.\n")
+    text.append("![SNDR against input amplitude](datasheet_sndr.png)\n")
+    text.append(f"![Output spectrum at peak SNDR, {worst}, {level:g} dBFS](datasheet_spectrum.png)\n")
+    text.append("![Ones density against input, model and transistors](datasheet_density.png)\n")
+    text.append("![Drawn core](core_layout.png)\n")
+    text.append("This file and its plots are written by `make datasheet` (penny_gauge/datasheet.py).\n")
+    pathlib.Path(args.out).write_text("\n".join(text))
+    return [pathlib.Path(args.out), *written]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/penny_gauge")
+    parser.add_argument("--core", default="build/signoff/core")
+    parser.add_argument("--config", default="signoff/penny_gauge.toml")
+    parser.add_argument("--limits", default="signoff/penny_gauge.limits.toml")
+    parser.add_argument("--core-limits", default="signoff/core.limits.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--plots", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args):
+            print(f"wrote {path}")
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

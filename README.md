@@ -66,6 +66,13 @@ make sim CORNER=ss VDD=1.62 TEMP=-40 XIN=0.4
 make layout                                # draws the core and runs signoff run signoff/core.toml
 make fit-k1 CORNER=ss                      # int1's alpha1, k1 and beta1 fitted in the loop, extracted core
 make crossings                             # each block's shortest bench at the crossings of the ranges
+make model CORNER=ss                       # Python model fitted to the extracted core, peak SNDR from a long sine sweep
+make model-noise CORNER=ss                 # peak SNDR with each noise source alone, from that fit
+make model-k2 CORNER=ss                    # k2 against alpha x0.66 to x1.37 and G2 5 to 7, from that fit
+make testmode                              # test-mode count over 20 mismatch seeds at tt, ss and ff
+make counter                               # the counter's self-checking bench and reset test in Icarus
+make flow                                  # the counter through the OpenROAD flow on sky130_fd_sc_hd
+make datasheet                             # doc/datasheet.md and its plots from the last sign-off runs
 make test                                  # what CI runs: unit tests, then signoff run on each configuration
 ```
 
@@ -73,7 +80,7 @@ make test                                  # what CI runs: unit tests, then sign
 
 ## Tools
 
-The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Python module for the layout picture), the SKY130 PDK under `$PDK_ROOT` (sky130A), GNU make, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/penny_gauge.toml` runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Python module for the layout picture), Icarus Verilog 13, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd), GNU make, Python 3.11 with NumPy, SciPy and pytest (and Matplotlib for `make datasheet`), and `signoff`, the sign-off command installed on the machine. `signoff run signoff/penny_gauge.toml` runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Files
 
@@ -83,7 +90,9 @@ The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Pyth
 | layout/ | Magic Tcl of the drawn core and its leaves, and the script of the layout picture |
 | spice/ | hand-written levels: core.spice (int1, G2, bias) and penny_gauge.spice (whole modulator) |
 | benches/ | ngspice testbenches; loop.spice holds the sources and start state shared by the whole-modulator benches |
-| penny_gauge/ | deck composer, bitstream density and sine fit, in-loop fit of int1, run-time report |
+| penny_gauge/ | deck composer, bitstream density and sine fit, in-loop fit of int1, the Python model with its fits and SNDR, the test-mode and counter benches, datasheet writer, run-time report |
+| rtl/ | test-mode counter (tm_counter.sv) |
+| flow/ | the counter's OpenROAD flow: configuration, constraints and the script that reports slack and violations |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes, crossings table and the core's layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, model notes, crossings table and the core's layout picture |
 | tests/ | unit tests, their cases, and the planted faults of the sign-off configurations |

@@ -134,3 +134,33 @@ The first modulator and fit runs at ff on the extracted core stopped with "out o
 ## Reference settling on the extracted int1
 
 With its extracted wiring, each C1 bottom plate carries about 150 fF to the substrate against the 30 fF estimate, and the 1 kΩ reference source dips by 100 mV when the bottoms switch at the start of phase 1. The step is 0.3 to 0.7 mV from its final value, referred to the comparator input, when PH1D rises at tt, ss and ff. The top plates then hang on R1, so that part of the step still reaches them and scales k1 with the present bit alone, as the settling rule allows. The residues that the rule holds, when S1 and S2 open, stay under 0.2 µV.
+
+## Routed counter reporting false DRC faults
+
+The first routed test-mode counter showed 565 shorts and spacing faults from `drt::check_drc`, which ran after `extract_parasitics`. Extraction reorders the wires in the database, so the check read a wrong picture. flow/flow.sh now checks DRC and antennas before extraction, and the count is 0. A short planted on metal2 gave 8 faults, so the check sees real ones. After extraction, 162 drivers had no parasitics, because extraction does not load them into the timer. The script writes the SPEF and reads it back, which leaves only `clkload0/Y`, a dummy load that clock-tree synthesis leaves, unannotated.
+
+## X outputs in the gate-level reset test
+
+The routed counter, run once by hand with the kit's functional cell models, showed 13 unknown output bits when they were sampled 1 ns after RST_N fell, because the reset path has several gate delays. The reset test now samples a quarter of a half-period later and gives 0 on the RTL and on the routed netlist. The gate-level run is not part of CI.
+
+## Two circuits in one test-mode process
+
+The test-mode sample first held the G2 offset deck and the comparator's bisection in one circuit. ngspice stopped on two sources of one name, and after renaming each sample took 21.6 s of CPU, because every transient trial also solved the held G2 core and its gmin stepping kept failing. The sample's control script now sources the G2 deck as a second circuit in the same process, which takes about 6 s. The seed is set again as each circuit loads, so a sample draws the same mismatch as the row's own deck (G2 at seed 3: 0.5938 mV both ways).
+
+## Second integrator's share of the bit before
+
+The first fit of int2 in the loop gave β2 = 0.57 and α2 = 0.038 with a residual of 121 µV. Moving the v2 sample point showed no settling residue. v2 depends on the bit before, because G2's output node holds part of the last C2 top-plate level through phase 1 and shares it with C2 when S3 closes (about 50 fF explains the size). The fit now has a column for d[n−1], which takes the residual to 10 µV, and the model folds that share into k2 as it does for k1. At tt the present-bit k2 is 0.134 and the share 0.039, so the model's k2 is 0.173, while the step bench, which holds the bit, gives 0.133.
+
+## Model fits that needed care
+
+- In the three-input fit of the agreement bench β2 came out as 1.005, because the DC level of v2 follows x by about 0.6 %. That fit gets a column for x when its runs have more than one input, and the model leaves the term out.
+- The composed model decks first included benches/loop.spice by path, so signoff did not rename its .ic and .nodeset nodes to the extracted core's, and the runs stopped on missing nodes. The composer now copies the project's own includes into the deck before the names are mapped.
+- A tanh through the whole G2 sweep gave a gain of 6.27 against the bench's 5.93. G2 and its offset now come from a cubic within ±20 mV, and V_L from the tanh.
+
+## Comparator noise and the in-loop G2 offset
+
+The model's estimate of the comparator's input noise is 0.82 mV at tt, 0.52 mV at ss and 1.19 mV at ff, against the plan's 0.5 mV. It rests on the pair's integration time (0.09 to 0.31 ns), which is itself an estimate, and it is the source that sets the SNDR (75.0 dB alone at ff, doc/model.md). The 72 dB row holds at every corner, and the 78 dB stretch row is missed. The constant of the int2 fit puts 2.4 to 2.6 mV of offset at G2's input at every corner, against a DC-sweep offset near zero and the plan's 1 mV of systematic offset. The density rows and the test-mode counts (508 to 515 over 20 seeds) hold with it.
+
+## G2 outputs starting above the supply
+
+The whole-modulator decks now solve with KLU, which took a 256-clock run at ss from 353 s to 322 s of CPU. Its first run at ss, x = 0.4, gave a density of 0: the operating point that starts the transient had G2N at 3.15 V, above the 1.62 V supply, and the loop never took DOUT high. A .nodeset on G2's outputs did not move that point. PH2D holds S3 closed at the start, so G2's outputs sit on the C2 tops, and an .ic now starts them at the C2 tops' own values. The same run then gave 0.695 (`signoff sim signoff/penny_gauge.toml modulator --corner ss --at xin=0.4`). The stall with gmin stepping at ss in the notes above had the same symptom and may have had the same cause, but that was not run again.
