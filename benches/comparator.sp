@@ -1,7 +1,7 @@
 * comparator resolve time and kickback, clocked by phasegen
 .param vin_mv = 0.5
-* G2 output common mode: a line through its values at the three corners (1.305, 1.38 and 1.45 V)
-.param vicm = {vdd-0.42-0.59*(vdd-1.8)}
+* G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
+.param vicm = {vdd-0.405-0.561*(vdd-1.8)}
 .param tclk = {1/fclk}
 .param vstep = {vin_mv*1e-3/2}
 .option method=gear

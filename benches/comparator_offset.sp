@@ -1,6 +1,6 @@
 penny-gauge comparator input offset by bisection, clocked by phasegen, one mismatch sample
-* G2 output common mode: a line through its values at the three corners (1.305, 1.38 and 1.45 V)
-.param vicm={vdd-0.42-0.59*(vdd-1.8)}
+* G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
+.param vicm={vdd-0.405-0.561*(vdd-1.8)}
 .param tclk={1/fclk}
 .param t_mark=9n mark=50p max_step=0.5n
 .csparam supply={vdd}

@@ -2,8 +2,8 @@ int1 with phasegen and the comparator's DFF, decisions forced by a bit pattern
 .param tclk={1/fclk}
 .param xa=0 xb=0.24 ; differential input in the alternating and the random part
 .param vstep=10m
-* G2 output common mode: a line through its values at the three corners (1.305, 1.38 and 1.45 V)
-.param v2cm={vdd-0.42-0.59*(vdd-1.8)}
+* G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
+.param v2cm={vdd-0.405-0.561*(vdd-1.8)}
 .param dstart=1
 .csparam clocks=96
 .csparam switch_clock=33

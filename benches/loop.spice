@@ -1,7 +1,7 @@
 * Bench around the whole modulator: ideal sources outside the IP, through their source impedances
 .param tclk={1/fclk}
-* G2 output common mode: a line through its values at the three corners (1.305, 1.38 and 1.45 V)
-.param v2cm={vdd-0.42-0.59*(vdd-1.8)}
+* G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
+.param v2cm={vdd-0.405-0.561*(vdd-1.8)}
 .param k2nom=0.133
 .param dstart=1
 .param clk_high=0

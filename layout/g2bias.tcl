@@ -29,8 +29,9 @@ proc draw_g2bias {} {
         w 2 l 4 nf 1 m 1 guard 0 topc 0 botc 1]
     set trickle [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 0.55 l 20 nf 1 m 1 guard 0 topc 1 botc 0]
+    set rblength 5.3             ;# each half of R_B, 10.6 um in all
     set strips [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        l 5.15 nx 4 guard 0]
+        l $rblength nx 4 guard 0]
     draw::fresh g2bias
 
     # PMOS in an n-well on top, tracks, the NMOS mirror row, R_B below. Metal1 runs vertically
@@ -123,16 +124,17 @@ proc draw_g2bias {} {
     # joined at the bottom.
     set xrb $x(3)
     set yrb 6.6
+    set rbend [expr {$rblength / 2 + 2.055}]     ;# outer edge of a strip's head metal
     g2bias::place $strips $xrb $yrb RB
     for {set i 0} {$i < 4} {incr i} {
         set s($i) [expr {$xrb + ($i - 1.5) * 0.83}]
     }
-    g2bias::rect metal1 [expr {$s(1) - 0.15}] [expr {$yrb - 4.63}] [expr {$s(2) + 0.15}] [expr {$yrb - 4.1}]
-    g2bias::drop $s(2) [expr {$yrb + 4.4}] $y_nr
-    g2bias::rect metal1 [expr {$vss_column - 0.15}] [expr {$yrb + 4.3}] [expr {$s(1) + 0.15}] [expr {$yrb + 4.63}]
+    g2bias::rect metal1 [expr {$s(1) - 0.15}] [expr {$yrb - $rbend}] [expr {$s(2) + 0.15}] [expr {$yrb - $rbend + 0.53}]
+    g2bias::drop $s(2) [expr {$yrb + $rbend - 0.23}] $y_nr
+    g2bias::rect metal1 [expr {$vss_column - 0.15}] [expr {$yrb + $rbend - 0.33}] [expr {$s(1) + 0.15}] [expr {$yrb + $rbend}]
     foreach i {0 3} {
-        g2bias::rect metal1 [expr {$s($i) - 0.125}] [expr {$yrb - 4.63}] [expr {$s($i) + 0.125}] [expr {$yrb + 4.63}]
-        g2bias::tie $s($i) [expr {$yrb + 4.4}] 13.1
+        g2bias::rect metal1 [expr {$s($i) - 0.125}] [expr {$yrb - $rbend}] [expr {$s($i) + 0.125}] [expr {$yrb + $rbend}]
+        g2bias::tie $s($i) [expr {$yrb + $rbend - 0.23}] 13.1
     }
 
     # PMOS MIRROR

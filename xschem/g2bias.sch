@@ -46,7 +46,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -200 0 1 {name=MN2A L=6 W=3.2 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -200 0 1 {name=MN2B L=6 W=3.2 nf=1 mult=1 ad="'3.2*0.29'" pd="'2*(3.2+0.29)'" as="'3.2*0.29'" ps="'2*(3.2+0.29)'" nrd="'0.29/3.2'" nrs="'0.29/3.2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -200 0 1 {name=MN2C L=6 W=3.2 nf=1 mult=1 ad="'3.2*0.29'" pd="'2*(3.2+0.29)'" as="'3.2*0.29'" ps="'2*(3.2+0.29)'" nrd="'0.29/3.2'" nrs="'0.29/3.2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -200 0 1 {name=MN2D L=6 W=3.2 nf=1 mult=1 ad="'3.2*0.29'" pd="'2*(3.2+0.29)'" as="'3.2*0.29'" ps="'2*(3.2+0.29)'" nrd="'0.29/3.2'" nrs="'0.29/3.2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1030 -60 0 0 {name=RB L=10.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1030 -60 0 0 {name=RB L=10.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 40 -500 200 -500 {}
 N 200 -500 1360 -500 {}
 N 1360 -500 1640 -500 {}
@@ -142,7 +142,8 @@ while the bias is dead} 330 -10 0 0 0.2 0.2 {}
 T {2/4 each: long L so the
 two PMOS copies match} 1100 -480 0 0 0.2 0.2 {}
 T {MN2A..D: four units of MN1 (K = 4)} 740 -340 0 0 0.2 0.2 {}
-T {L = 10.3 um: R_B sets the gm
-of MN1, so gm*R2 tracks} 1080 0 0 0 0.2 0.2 {}
+T {L = 10.6 um: R_B sets the gm
+of MN1, so gm*R2 tracks, and holds
+G2's output at 1.15 V or more} 1080 0 0 0 0.2 0.2 {}
 T {3.2/6: unit device,
 MTAIL in g2 copies it} 1680 -150 0 0 0.2 0.2 {}

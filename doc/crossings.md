@@ -27,8 +27,8 @@ Plan targets are those of the architecture's Blocks, Timing and Budgets sections
 | int2 | int2_step | k2 | 0.12 to 0.15 | 0.1320 | 0.1336 | 0.1336 |
 | int2 | int2_step | c2b_residue_at_s3_open_mv | at most 0.1 mV | 0.0030 | 0.0026 | 0.0026 |
 | int2 | int2_step | c2b_residue_at_fire_mv | at most 0.1 mV | −0.0100 | 0.00005 | 0.00004 |
-| G2 | g2 | gain | 5.0 to 7.0 (g2_gain) | 5.65 | 5.92 | 6.03 |
-| G2 | g2 | out_cm_v | at least 1.15 V | 1.280 | **1.140** | 1.160 |
+| G2 | g2 | gain | 5.0 to 7.0 (g2_gain) | 5.67 | 5.80 | 5.91 |
+| G2 | g2 | out_cm_v | at least 1.15 V | 1.292 | 1.158 | 1.177 |
 | bias | bias | startup_1us_us | at most 10 µs (bias_startup) | 1.67 | 0.53 | 0.53 |
 | bias | bias | startup_100us_us | at most 10 µs (bias_startup) | 0 | 0 | 0 |
 | comparator | comparator | t_resolve_pos_ns | at most 80 ns (comparator_resolve), 40 ns planned | 1.009 | 0.676 | 0.676 |
@@ -40,7 +40,7 @@ Plan targets are those of the architecture's Blocks, Timing and Budgets sections
 | G2 | g2_offset | offset_mv | systematic part of σ ≤ 2 mV | 0.0000 | 0.0000 | 0.0000 |
 | comparator | comparator_offset | offset_mv | systematic part of σ ≤ 10 mV | 0.031 | 0.031 | 0.031 |
 
-No block stopped working at a crossing. Every figure meets its row or target except G2's output common mode at ff_hot_1v62, which is 1.140 V against the 1.15 V that the headroom budget allows the comparator input. The comparator and comparator_offset benches place their inputs on a line through the corner values of that common mode (1.306 V at 1.62 V), not on G2's own output. With `--param vicm=1.14` at ff_hot_1v62 the comparator still resolved 0.5 mV in 0.68 ns and the systematic offset stayed at 0.031 mV.
+No block stopped working at a crossing. In the first run G2's output common mode at ff_hot_1v62 was 1.140 V, against the 1.15 V that the headroom budget allows the comparator input. R_B went from 10.3 µm to 10.6 µm, which lowers the bias current by about 4 %, and the G2 rows above are from the g2 bench alone at the three crossings after that change (`make build/crossings/CROSSING/g2/run.log`, 2026-12-23). The other rows are from the first run. The comparator and comparator_offset benches placed their inputs on a line through the corner values of that common mode (1.306 V at 1.62 V in the first run, 1.316 V now), not on G2's own output. With `--param vicm=1.14` at ff_hot_1v62 the comparator still resolved 0.5 mV in 0.68 ns and the systematic offset stayed at 0.031 mV.
 
 Notes on reading the table:
 

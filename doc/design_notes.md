@@ -164,3 +164,7 @@ The model's estimate of the comparator's input noise is 0.82 mV at tt, 0.52 mV a
 ## G2 outputs starting above the supply
 
 The whole-modulator decks now solve with KLU, which took a 256-clock run at ss from 353 s to 322 s of CPU. Its first run at ss, x = 0.4, gave a density of 0: the operating point that starts the transient had G2N at 3.15 V, above the 1.62 V supply, and the loop never took DOUT high. A .nodeset on G2's outputs did not move that point. PH2D holds S3 closed at the start, so G2's outputs sit on the C2 tops, and an .ic now starts them at the C2 tops' own values. The same run then gave 0.695 (`signoff sim signoff/penny_gauge.toml modulator --corner ss --at xin=0.4`). The stall with gmin stepping at ss in the notes above had the same symptom and may have had the same cause, but that was not run again.
+
+## G2's output common mode at the fast, hot, low-supply crossing
+
+At ff, 85 C and 1.62 V, G2's output common mode was 1.140 V, below the 1.15 V that the headroom budget leaves the comparator's input (doc/crossings.md). The constant-gm bias sets gm by R_B, so a longer R_B lowers the tail current and lifts the outputs. R_B went from 10.3 µm to 10.6 µm (two 5.3 µm strips in the layout), which gave 1.158 V there and a schematic gain of 5.80, and the extracted gain fell from 5.83 to 5.68 at ss (`signoff run signoff/core.toml`), still inside 5 to 7.
