@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
 specification and the plan alone. A second review of the plan added three cases (S1 to S3), and a
-review of the first circuit added eleven (A1 to A11). Each
+review of the first circuit added eleven (A1 to A11). C1 and C2 were met in our own runs. Each
 row below gives the failing case, its severity, the fix that went into the design or the reason
 there is none, and the run or test that covers it. Figures are from the schematic with estimated
-wire loads.
+wire loads where a row does not name the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +206,16 @@ wire loads.
        CPU than Sparse 1.3 with the same density. Each test-mode sample runs both offset decks in
        one ngspice process and takes only the offsets, G2 and the resistances from it.
      - The run-time report that .ci/run prints, with its total held to 150 CPU-minutes.
+   * - C1
+     - G2's output common mode was 1.140 V at ff, 85 C and 1.62 V, under the 1.15 V that the
+       headroom budget leaves the comparator input.
+     - Comparator margin at one crossing of the ranges
+     - R_B is 10.6 µm instead of 10.3 µm, which gives 1.158 V there. The extracted G2 gain is 5.68
+       to 5.79.
+     - ``make crossings`` (G2 rows in doc/crossings.md) and the g2_gain row in CI.
+   * - C2
+     - With KLU, the operating point at ss put G2N at 3.15 V, above the supply, and the loop kept
+       DOUT low for all 256 clocks.
+     - A density of 0 at one corner, from the start state alone
+     - G2's outputs start by .ic on the C2 tops, which S3 joins them to at the start.
+     - The density rows at ss in CI.

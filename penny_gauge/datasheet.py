@@ -85,7 +85,14 @@ def read_report(folder):
     if not path.is_file():
         raise MeasureError(f"no sign-off report at {path}: run `make test` or `signoff run` first")
     report = json.loads(path.read_text())
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+
+    # Stretch rows gate nothing, so signoff reports them as notes
+    for note in spec.get("notes", []):
+        if match := re.match(r"stretch row (\w+), (met|missed)[^:]*: (.*)", note):
+            name, verdict, text = match.groups()
+            items[name] = {"name": name, "status": "pass" if verdict == "met" else "fail", "text": text}
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     return report, items, stamp.strftime("%Y-%m-%d %H:%M UTC")
 
@@ -142,6 +149,8 @@ def results_table(rows, items, values, run):
         else:
             figure = re.sub(r" \(at (least|most) [^)]*\)", "", item["text"].split(";")[0])
             status = {"pass": "met"}.get(item["status"], "unmet")
+            if row.get("stretch"):
+                status += " (stretch)"
         lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {figure} | {source(row)} | {status} |")
     lines.append("")
     lines.append(f"Figures from {run}.")
@@ -282,7 +291,7 @@ def write(args):
     text.append("\n### Drawn core\n")
     text.append(results_table(core_rows, core_items, core_values, core_run))
     if area is not None and wiring is not None:
-        text.append(f"\nThe core takes {area:,.0f} µm² and carries {wiring:,.0f} fF of wiring capacitance ({core_run}).\n")
+        text.append(f"\nThe core takes {area:,.0f} µm² and carries {wiring:,.0f} fF of wiring capacitance, from the same run.\n")
     text.append("\n## Open rows\n")
     text.append("These rows and parts are not met or not built yet, and stand in signoff/pending with their reasons.\n")
     text.append("| Item | Reason |\n|---|---|")

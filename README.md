@@ -13,39 +13,43 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 ## Results
 
-The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The run that made each figure is named beside it.
+The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted core at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Each figure is given for the source it was simulated on. "Extracted" means the extracted core with int2, the comparator and phasegen from their schematics, which is what the sign-off runs use.
+Every figure below is from `bash .ci/run` on a clean clone of commit 7f83cc6 on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 135.2 CPU-minutes over 293 ngspice runs, against the 150 it is held to.
 
-| Figure | Specification | Schematic, tt / ss / ff | Extracted, tt / ss / ff | Run |
-|---|---|---|---|---|
-| Ones density at x = −0.4 | 0.28 to 0.32 | 0.309 / 0.313 / 0.309 | 0.301 / 0.305 / 0.301 | schematic: CI of 2026-12-22, before the k1 fix; extracted: CI of 2026-12-23 (modulator bench, 256 clocks) |
-| Ones density at x = 0 | 0.48 to 0.52 | 0.500 / 0.496 / 0.496 | 0.500 / 0.500 / 0.500 | as above |
-| Ones density at x = +0.4 | 0.68 to 0.72 | 0.688 / 0.688 / 0.688 | 0.703 / 0.699 / 0.703 | as above |
-| Sine gain, 5 kHz at 0.5 FS | 0.95 to 1.05 | 0.952 before the k1 fix, 0.974 after (tt) | 1.010 (tt) | schematic: CI of 2026-12-22 and a 1024-clock run of the sine deck on the fixed int1; extracted: CI of 2026-12-23 |
-| Power from 1.8 V | at most 80 µW (50 stretch) | 22.7 µW (tt) | 30.2 µW (tt) | sine bench, same runs |
-| Comparator, 0.5 mV resolved | at most 80 ns at ss | 0.63 / 1.01 / 0.46 ns | not drawn | ss: CI of 2026-12-23; tt, ff: `make bench-comparator` |
-| G2 gain through the core | 5.0 to 7.0 (extracted) | 6.02 / 5.97 / 5.95 | 5.93 / 5.83 / 5.92 | schematic: `make bench-g2`; extracted: CI of 2026-12-23 (both configurations) |
-| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 0.49 / 1.83 / 0.43 µs | 0.37 / 1.39 / 0.83 µs | schematic: CI of 2026-12-22; extracted: CI of 2026-12-23 |
-| G2 offset σ, 20 seeds | at most 2 mV (plan budget) | 1.50 / 1.51 / 1.52 mV | 1.18 / 1.14 / 1.24 mV | schematic: the offset deck over seeds 1 to 20; extracted: CI of 2026-12-23 |
-| Comparator offset σ, 20 seeds | at most 10 mV (plan budget) | 8.41 / 7.66 / 9.13 mV | not drawn | CI of 2026-12-23 |
+| Figure | Specification | Worst (corner) | Source |
+|---|---|---|---|
+| Peak SNDR in the 10 kHz band | at least 72 dB (78 stretch) | 74.0 dB (ff), 74.7 (tt), 76.2 (ss) | model |
+| Model against transistors, ones density | within 0.015 | 0.0039 (every corner) | model and extracted |
+| Ones density at x = −0.4, 0, +0.4, 256 clocks | within 0.02 of (1 + x)/2 | 0.3125 (ss), 0.5039 (ff), 0.6953 (tt) | extracted |
+| Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.977 (tt) | extracted |
+| Power from 1.8 V | at most 80 µW (50 stretch) | 30.0 µW (tt) | extracted |
+| Comparator, 0.5 mV resolved | at most 80 ns at ss | 1.01 ns (ss) | schematic |
+| G2 gain through the core | 5.0 to 7.0 | 5.68 (ss), 5.79 (tt and ff) | extracted |
+| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 1.39 µs (ss) | extracted |
+| Test-mode count, 20 seeds, start states 0 to ±2 FS | 492 to 532 | 508 to 516 | model with extracted offsets |
+| Test-mode count with α at −40 C and 85 C resistance | 492 to 532 | 508 to 516 | model with extracted offsets |
+| Counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL in Icarus |
+| Counter setup and hold slack, routed, slow and fast | at least 0 | 152.6 ns, 0.104 ns | OpenROAD on sky130_fd_sc_hd |
+| Counter routing DRC and antenna violations | 0 | 0 | OpenROAD |
+| k2 of int2 | 0.12 to 0.15 (plan) | 0.131 to 0.134 | schematic |
+| G2 offset σ, 20 seeds | at most 2 mV (plan budget) | 1.68 mV (ff) | extracted |
+| Comparator offset σ, 20 seeds | at most 10 mV (plan budget) | 7.96 mV (ff) | schematic |
 
-The extracted G2 offset reads lower than the schematic's because the layout draws each pair device as two halves, which the kit's models give separate mismatch draws, so the schematic's figure is the one to budget with.
-
-The CI figures are from `bash .ci/run` on a clean clone on 2026-12-23, which ended with signoff/core.toml at SIGNOFF PASS and signoff/penny_gauge.toml at SIGNOFF OPEN, every failing row listed in signoff/pending. The run-time report of that run gave 87.6 CPU-minutes over 200 ngspice runs, against the 150 it is held to.
+The 78 dB stretch row of the SNDR is missed at every corner. The comparator's noise estimate (0.52 to 1.19 mV against the plan's 0.5 mV) is the source that sets it (doc/model.md).
 
 Block figures:
 
-- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4): α1 = 0.0075 (tt), 0.0059 (ss), 0.0097 (ff), k1 = 0.991, 1.000, 0.990, and a previous-bit term of −0.4 %, −0.9 % and −0.1 %. On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
-- int2 (benches/int2_step.sp, schematic): α2 of about 0.010 (tt), 0.009 (ss) and 0.012 (ff), k2 = 0.131 to 0.134, C2 = 9.8 pF per side.
-- Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (int1_step, schematic and extracted int1) and 7.7 µV for C2b (int2_step), against 0.1 mV.
-- Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics.
+- Model fits in the same run (model bench): α1 = 0.0075, 0.0059 and 0.0097 at tt, ss and ff, k1 = 0.989, 0.991 and 0.988, α2 = 0.0130, 0.0103 and 0.0168, k2 with its previous-bit share 0.170, 0.167 and 0.167, G2 = 5.79, 5.68 and 5.79.
+- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4, 2026-12-23, with R_B still at 10.3 µm): k1 = 0.991, 1.000 and 0.990 and a previous-bit term of −0.4 %, −0.9 % and −0.1 %, against a bar of half the old excess that ff misses (signoff/pending). On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
+- Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (int1_step) and 7.7 µV for C2b (int2_step), against 0.1 mV.
+- Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics. G2's output common mode at ff, 85 C and 1.62 V is 1.158 V, above the 1.15 V of the headroom budget.
 
 ## Drawn core
 
 ![Core layout](doc/core_layout.png)
 
-layout/core.tcl draws the core in Magic from the kit's own device cells: int1 (layout/int1.tcl), G2 (layout/g2.tcl) and its bias (layout/g2bias.tcl) as leaf cells, and the core cell that places them and draws the routes between them. C1p and C1n are one MIM array, with columns in the order P N N P and a ring of dummy units tied to the supplies. R1 and R2 are interleaved strips between dummies. The G2 pair is common-centroid with dummies and the bias mirror's 4:1 ratio is common-centroid, each inside a guard ring. The core's area is 89,763 µm² and its extracted wiring 2,973 fF (core.area_um2 and core.wiring_fF of the CI sign-off run). `make layout` builds it under build/layout/ and runs `signoff run signoff/core.toml`, which holds DRC in KLayout and Magic, LVS in netgen and the G2 gain on the extracted core, and checks that a core whose int1 outputs cross on their way to G2 fails LVS. `make doc/core_layout.png` writes the picture above from the GDS.
+layout/core.tcl draws the core in Magic from the kit's own device cells: int1 (layout/int1.tcl), G2 (layout/g2.tcl) and its bias (layout/g2bias.tcl) as leaf cells, and the core cell that places them and draws the routes between them. C1p and C1n are one MIM array, with columns in the order P N N P and a ring of dummy units tied to the supplies. R1 and R2 are interleaved strips between dummies. The G2 pair is common-centroid with dummies and the bias mirror's 4:1 ratio is common-centroid, each inside a guard ring. The core's area is 89,763 µm² and its extracted wiring 2,971 fF (core.area_um2 and core.wiring_fF of the CI run above). `make layout` builds it under build/layout/ and runs `signoff run signoff/core.toml`, which holds DRC in KLayout and Magic, LVS in netgen and the G2 gain on the extracted core, and checks that a core whose int1 outputs cross on their way to G2 fails LVS. `make doc/core_layout.png` writes the picture above from the GDS.
 
 ## Ports
 
