@@ -15,7 +15,7 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted core at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 7f83cc6 on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 135.2 CPU-minutes over 293 ngspice runs, against the 150 it is held to.
+Every figure below is from `bash .ci/run` on a clean clone of commit 7f83cc6 on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 135.2 CPU-minutes over 293 ngspice runs, against the 150 it is held to. Two later runs of the same decks on a clean clone of commit e33957a, which adds only the datasheet and these notes, ended at SIGNOFF PASS for both configurations but gave 159.3 and 162.3 CPU-minutes, so `.ci/run` failed on its run-time budget there (doc/design_notes.md).
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|

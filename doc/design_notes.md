@@ -168,3 +168,7 @@ The whole-modulator decks now solve with KLU, which took a 256-clock run at ss f
 ## G2's output common mode at the fast, hot, low-supply crossing
 
 At ff, 85 C and 1.62 V, G2's output common mode was 1.140 V, below the 1.15 V that the headroom budget leaves the comparator's input (doc/crossings.md). The constant-gm bias sets gm by R_B, so a longer R_B lowers the tail current and lifts the outputs. R_B went from 10.3 µm to 10.6 µm (two 5.3 µm strips in the layout), which gave 1.158 V there and a schematic gain of 5.80, and the extracted gain fell from 5.83 to 5.68 at ss (`signoff run signoff/core.toml`), still inside 5 to 7.
+
+## Run-time budget with no margin
+
+The CI run of commit 7f83cc6 gave 135.2 CPU-minutes, under the 150 that .ci/run holds. Two runs of commit e33957a, whose decks are the same, gave 159.3 and 162.3 and failed that budget, while both sign-offs passed. The same decks took 10 to 65 % more CPU there (a 256-clock modulator run at tt 316 s against 345 s, a test-mode sample 2.7 s against 4.5 s), with nothing else running on the machine, so the host was slower. The 256-clock modulator decks of the density rows and of the agreement bench take 92 of the 135 minutes, and the 1024-clock sine 20 more. The budget therefore needs a real cut in the work, not a faster run. Candidates are the model bench's 128-clock loop run (64 clocks would save about 4 minutes), fewer bisection trials in the comparator offset deck and its fault, and a cheaper timestep plan for the modulator decks checked again against a 50 ps run.
