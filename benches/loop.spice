@@ -7,7 +7,7 @@
 .param clk_high=0
 .param clk_delay={tclk/2*(1-clk_high)} $ first CLK rise, modulo tclk
 
-* KLU solves the loop in about 15 % less CPU than Sparse 1.3. A 256-clock run at tt and x = 0.4 gave
+* KLU solves the loop in 10 to 15 % less CPU than Sparse 1.3. A 256-clock run at tt and x = 0.4 gave
 * 178 ones with either solver, while single bits differed from clock 32 on, where round-off moves a
 * decision on an input of microvolts.
 .option klu

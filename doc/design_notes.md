@@ -172,3 +172,9 @@ At ff, 85 C and 1.62 V, G2's output common mode was 1.140 V, below the 1.15 V th
 ## Run-time budget with no margin
 
 The CI run of commit 7f83cc6 gave 135.2 CPU-minutes, under the 150 that .ci/run holds. Two runs of commit e33957a, whose decks are the same, gave 159.3 and 162.3 and failed that budget, while both sign-offs passed. The same decks took 10 to 65 % more CPU there (a 256-clock modulator run at tt 316 s against 345 s, a test-mode sample 2.7 s against 4.5 s), with nothing else running on the machine, so the host was slower. The 256-clock modulator decks of the density rows and of the agreement bench take 92 of the 135 minutes, and the 1024-clock sine 20 more. The budget therefore needs a real cut in the work, not a faster run. Candidates are the model bench's 128-clock loop run (64 clocks would save about 4 minutes), fewer bisection trials in the comparator offset deck and its fault, and a cheaper timestep plan for the modulator decks checked again against a 50 ps run.
+
+An earlier CI run gave 165.1 CPU-minutes while other simulations ran on the same machine beside it, with 256-clock runs at about 850 s instead of 350 s. With more ngspice runs than cores the runs slow each other far more than their share of the cores, so .ci/run now keeps the model and agreement decks to one at a time inside signoff's own jobs.
+
+## Fault patch after the comparator redraw
+
+Redrawing the comparator moved the lines around its input pair, so tests/faults/comparator_pair_narrow.patch no longer applied. The patch was written again against the new drawing with the same change (M2 and M3 at W 1, L 0.5), and the netlist of the patched copy carries W = 1 for both.
