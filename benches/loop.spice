@@ -10,7 +10,12 @@
 * KLU solves the loop in 10 to 15 % less CPU than Sparse 1.3. A 256-clock run at tt and x = 0.4 gave
 * 178 ones with either solver, while single bits differed from clock 32 on, where round-off moves a
 * decision on an input of microvolts.
-.option klu
+* The charge floor of the timestep control is 3e-14 C instead of the default 1e-14. It loosens the
+* bound only on nodes under about 20 fF (logic, latch and wiring); the integrator capacitors hold
+* more charge than the floor and keep the relative bound. Over 64 clocks at tt and x = 0.4 it took
+* 44 % of the rejected timepoints and 14 % of the Newton iterations away, and the in-loop fit of
+* int1 over 128 clocks at tt gave k1 of 0.9908 against 0.9918 from a run with a 50 ps maximum step.
+.option klu chgtol=3e-14
 
 Vdd VDD 0 {vdd}
 Vrefp refp_source 0 {vrefp}
@@ -28,52 +33,49 @@ Cdout DOUT 0 50f
 
 * TIMESTEP OVER EACH COMPARATOR DECISION
 * These sources drive nothing in the IP. Their corners put a timepoint every 0.1 ns from 0.6 ns before
-* PH1D rises to 3.4 ns after, because with longer steps the implicit integration holds the StrongARM at
-* its metastable point and the decision no longer follows v2. At a corner's own supply and temperature
-* the window sits on that corner's edge. The deck composer sets corner_conditions = 0 for any other
-* supply, temperature or passive level, and the window then spans the edges of every process and
-* temperature at the run's supply, up to 8 ns in all.
+* PH1D rises to 1.8 ns after, because with longer steps the implicit integration holds the StrongARM at
+* its metastable point and the decision no longer follows v2. The latch regenerates in 0.25 to 0.9 ns
+* after the edge, and the 0.6 ns lead covers the spread of the edge between clocks at a 5 ns maximum
+* step. At a corner's own supply and temperature the three windows coincide on that corner's edge. The
+* deck composer sets corner_conditions = 0 for any other supply, temperature or passive level, and the
+* windows then follow each other from 0.6 ns before the earliest edge of every process and temperature
+* at the run's supply (ff -40 C), 7.2 ns in all. That reaches 2.8 ns or more past the latest edge (ss 85 C),
+* which comes 3.1 to 3.8 ns after the earliest between 1.98 and 1.62 V.
 .param corner_conditions=1
 * PH1D edge after the CLK rise in the loop at 1.62, 1.8 and 1.98 V
 .param edge_corner={vdd < 1.8 ? 8.09n+(1.8-vdd)/0.18*(11.39n-8.09n) : 8.09n-(vdd-1.8)/0.18*(8.09n-6.52n)} $ ss -40 C, tt 27 C, ff 85 C
 .param edge_earliest={vdd < 1.8 ? 6.61n+(1.8-vdd)/0.18*(8.61n-6.61n) : 6.61n-(vdd-1.8)/0.18*(6.61n-5.25n)} $ ff -40 C
-.param edge_latest={vdd < 1.8 ? 9.95n+(1.8-vdd)/0.18*(12.39n-9.95n) : 9.95n-(vdd-1.8)/0.18*(9.95n-8.33n)} $ ss 85 C
-.param mark_start={corner_conditions ? edge_corner-0.6n : edge_earliest-0.6n}
-.param mark_late={corner_conditions ? edge_corner-0.6n : edge_latest-0.6n}
-Vmark_edge step_edge 0 pwl(
-+ 0 0 {clk_delay+mark_start+0.0n} 0 {clk_delay+mark_start+0.1n} 1m {clk_delay+mark_start+0.2n} 0
-+ {clk_delay+mark_start+0.3n} 1m {clk_delay+mark_start+0.4n} 0 {clk_delay+mark_start+0.5n} 1m
-+ {clk_delay+mark_start+0.6n} 0 {clk_delay+mark_start+0.7n} 1m {clk_delay+mark_start+0.8n} 0
-+ {clk_delay+mark_start+0.9n} 1m {clk_delay+mark_start+1.0n} 0 {clk_delay+mark_start+1.1n} 1m
-+ {clk_delay+mark_start+1.2n} 0 {clk_delay+mark_start+1.3n} 1m {clk_delay+mark_start+1.4n} 0
-+ {clk_delay+mark_start+1.5n} 1m {clk_delay+mark_start+1.6n} 0 {clk_delay+mark_start+1.7n} 1m
-+ {clk_delay+mark_start+1.8n} 0 {clk_delay+mark_start+1.9n} 1m {clk_delay+mark_start+2.0n} 0
-+ {clk_delay+mark_start+2.1n} 1m {clk_delay+mark_start+2.2n} 0 {clk_delay+mark_start+2.3n} 1m
-+ {clk_delay+mark_start+2.4n} 0 {clk_delay+mark_start+2.5n} 1m {clk_delay+mark_start+2.6n} 0
-+ {clk_delay+mark_start+2.7n} 1m {clk_delay+mark_start+2.8n} 0 {clk_delay+mark_start+2.9n} 1m
-+ {clk_delay+mark_start+3.0n} 0 {clk_delay+mark_start+3.1n} 1m {clk_delay+mark_start+3.2n} 0
-+ {clk_delay+mark_start+3.3n} 1m {clk_delay+mark_start+3.4n} 0 {clk_delay+mark_start+3.5n} 1m
-+ {clk_delay+mark_start+3.6n} 0 {clk_delay+mark_start+3.7n} 1m {clk_delay+mark_start+3.8n} 0
-+ {clk_delay+mark_start+3.9n} 1m {clk_delay+mark_start+4.0n} 0 {tclk} 0
+.param mark_window=2.4n
+.param mark_start={clk_delay + (corner_conditions ? edge_corner : edge_earliest) - 0.6n}
+.param mark_second={mark_start + (1-corner_conditions)*mark_window}
+.param mark_third={mark_start + 2*(1-corner_conditions)*mark_window}
+Vmark_first step_first 0 pwl(
++ 0 0 {mark_start+0.0n} 0 {mark_start+0.1n} 1m {mark_start+0.2n} 0 {mark_start+0.3n} 1m
++ {mark_start+0.4n} 0 {mark_start+0.5n} 1m {mark_start+0.6n} 0 {mark_start+0.7n} 1m {mark_start+0.8n} 0
++ {mark_start+0.9n} 1m {mark_start+1.0n} 0 {mark_start+1.1n} 1m {mark_start+1.2n} 0 {mark_start+1.3n} 1m
++ {mark_start+1.4n} 0 {mark_start+1.5n} 1m {mark_start+1.6n} 0 {mark_start+1.7n} 1m {mark_start+1.8n} 0
++ {mark_start+1.9n} 1m {mark_start+2.0n} 0 {mark_start+2.1n} 1m {mark_start+2.2n} 0 {mark_start+2.3n} 1m
++ {mark_start+2.4n} 0 {tclk} 0
 + ) r=0
-Rmark_edge step_edge 0 1k
-Vmark_late step_late 0 pwl(
-+ 0 0 {clk_delay+mark_late+0.0n} 0 {clk_delay+mark_late+0.1n} 1m {clk_delay+mark_late+0.2n} 0
-+ {clk_delay+mark_late+0.3n} 1m {clk_delay+mark_late+0.4n} 0 {clk_delay+mark_late+0.5n} 1m
-+ {clk_delay+mark_late+0.6n} 0 {clk_delay+mark_late+0.7n} 1m {clk_delay+mark_late+0.8n} 0
-+ {clk_delay+mark_late+0.9n} 1m {clk_delay+mark_late+1.0n} 0 {clk_delay+mark_late+1.1n} 1m
-+ {clk_delay+mark_late+1.2n} 0 {clk_delay+mark_late+1.3n} 1m {clk_delay+mark_late+1.4n} 0
-+ {clk_delay+mark_late+1.5n} 1m {clk_delay+mark_late+1.6n} 0 {clk_delay+mark_late+1.7n} 1m
-+ {clk_delay+mark_late+1.8n} 0 {clk_delay+mark_late+1.9n} 1m {clk_delay+mark_late+2.0n} 0
-+ {clk_delay+mark_late+2.1n} 1m {clk_delay+mark_late+2.2n} 0 {clk_delay+mark_late+2.3n} 1m
-+ {clk_delay+mark_late+2.4n} 0 {clk_delay+mark_late+2.5n} 1m {clk_delay+mark_late+2.6n} 0
-+ {clk_delay+mark_late+2.7n} 1m {clk_delay+mark_late+2.8n} 0 {clk_delay+mark_late+2.9n} 1m
-+ {clk_delay+mark_late+3.0n} 0 {clk_delay+mark_late+3.1n} 1m {clk_delay+mark_late+3.2n} 0
-+ {clk_delay+mark_late+3.3n} 1m {clk_delay+mark_late+3.4n} 0 {clk_delay+mark_late+3.5n} 1m
-+ {clk_delay+mark_late+3.6n} 0 {clk_delay+mark_late+3.7n} 1m {clk_delay+mark_late+3.8n} 0
-+ {clk_delay+mark_late+3.9n} 1m {clk_delay+mark_late+4.0n} 0 {tclk} 0
+Rmark_first step_first 0 1k
+Vmark_second step_second 0 pwl(
++ 0 0 {mark_second+0.0n} 0 {mark_second+0.1n} 1m {mark_second+0.2n} 0 {mark_second+0.3n} 1m
++ {mark_second+0.4n} 0 {mark_second+0.5n} 1m {mark_second+0.6n} 0 {mark_second+0.7n} 1m {mark_second+0.8n} 0
++ {mark_second+0.9n} 1m {mark_second+1.0n} 0 {mark_second+1.1n} 1m {mark_second+1.2n} 0 {mark_second+1.3n} 1m
++ {mark_second+1.4n} 0 {mark_second+1.5n} 1m {mark_second+1.6n} 0 {mark_second+1.7n} 1m {mark_second+1.8n} 0
++ {mark_second+1.9n} 1m {mark_second+2.0n} 0 {mark_second+2.1n} 1m {mark_second+2.2n} 0 {mark_second+2.3n} 1m
++ {mark_second+2.4n} 0 {tclk} 0
 + ) r=0
-Rmark_late step_late 0 1k
+Rmark_second step_second 0 1k
+Vmark_third step_third 0 pwl(
++ 0 0 {mark_third+0.0n} 0 {mark_third+0.1n} 1m {mark_third+0.2n} 0 {mark_third+0.3n} 1m
++ {mark_third+0.4n} 0 {mark_third+0.5n} 1m {mark_third+0.6n} 0 {mark_third+0.7n} 1m {mark_third+0.8n} 0
++ {mark_third+0.9n} 1m {mark_third+1.0n} 0 {mark_third+1.1n} 1m {mark_third+1.2n} 0 {mark_third+1.3n} 1m
++ {mark_third+1.4n} 0 {mark_third+1.5n} 1m {mark_third+1.6n} 0 {mark_third+1.7n} 1m {mark_third+1.8n} 0
++ {mark_third+1.9n} 1m {mark_third+2.0n} 0 {mark_third+2.1n} 1m {mark_third+2.2n} 0 {mark_third+2.3n} 1m
++ {mark_third+2.4n} 0 {tclk} 0
++ ) r=0
+Rmark_third step_third 0 1k
 
 * WHOLE MODULATOR
 * The decks include the instances of spice/penny_gauge.spice at their own top level (the Makefile

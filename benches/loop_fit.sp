@@ -24,7 +24,8 @@ let tstop = clk_start + period*(clocks+0.25)
 if supply gt 1.9
   option noopiter
 end
-tran 0.5n $&tstop 0 2n
+* 5 ns maximum step; benches/loop.spice puts a timepoint every 0.1 ns over each decision
+tran 0.5n $&tstop 0 5n
 
 * v1 averaged over the last 20 ns of each PH2, because the trapezoidal rule rings there
 let v1_diff = v(xcore.xint1.T1P) - v(xcore.xint1.T1N)

@@ -28,7 +28,8 @@ let tstop = clk_start + period*(clocks+0.25)
 if supply gt 1.9
   option noopiter
 end
-tran 0.5n $&tstop 0 2n
+* 5 ns maximum step; benches/loop.spice puts a timepoint every 0.1 ns over each decision
+tran 0.5n $&tstop 0 5n
 
 * START STATE
 * Reading the nodes that .ic sets makes a run fail when one of them is missing.

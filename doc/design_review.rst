@@ -199,11 +199,13 @@ wire loads where a row does not name the extracted core.
      - The CPU count left out the offset processes, the fits, the fault runs and the slowdown of
        extraction.
      - The 150 CPU-minute budget fails
-     - The 0.1 ns timestep marks cover only the φ1d edge and 3.4 ns of regeneration at each corner
-       (40 marks a clock instead of 100), which took a 256-clock run at tt from 260 s to 170 s of
-       CPU. The decisions matched a 50 ps run for 128 clocks at tt and ff and 107 at ss, where the
-       first difference came at v2 = −0.9 µV. The whole-modulator decks use KLU, about 15 % less
-       CPU than Sparse 1.3 with the same density. Each test-mode sample runs both offset decks in
+     - The 0.1 ns timestep marks cover only 0.6 ns before the φ1d edge to 1.8 ns after it at each
+       corner (25 timepoints a clock instead of 100), the maximum step is 5 ns and the timestep
+       control's charge floor is 3e-14 C, which took 64 clocks at tt from 90,260 Newton iterations
+       (marks over 4 ns, 2 ns step) to 63,292. Against a 50 ps run over 64 clocks at each corner no
+       decision went against the sign of its own v2, and k1 from the 128-clock fit at tt came within
+       0.001 of the 50 ps run's. The whole-modulator decks use KLU, about 15 % less CPU than Sparse
+       1.3 with the same density. Each test-mode sample runs both offset decks in
        one ngspice process and takes only the offsets, G2 and the resistances from it.
      - The run-time report that .ci/run prints, with its total held to 150 CPU-minutes.
    * - C1

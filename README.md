@@ -80,7 +80,7 @@ make datasheet                             # doc/datasheet.md and its plots from
 make test                                  # what CI runs: unit tests, then signoff run on each configuration
 ```
 
-`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. A 256-clock run takes about 3 minutes of CPU at tt. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
+`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. A 256-clock run at tt and x = 0 took 104 s of CPU. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
 
 ## Tools
 
