@@ -15,14 +15,14 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted core at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 7f83cc6 on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 135.2 CPU-minutes over 293 ngspice runs, against the 150 it is held to. Two later runs of the same decks on a clean clone of commit e33957a, which adds only the datasheet and these notes, ended at SIGNOFF PASS for both configurations but gave 159.3 and 162.3 CPU-minutes, so `.ci/run` failed on its run-time budget there (doc/design_notes.md).
+Every figure below is from `bash .ci/run` on a clean clone of commit 8a08a2b on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS and exit 0. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 96.1 CPU-minutes over 293 ngspice runs, against the 150 it is held to. Earlier decks took 135.2 to 174.9 CPU-minutes on hosts of different speed and failed the budget on the slower ones; the cheaper timestep plan that fixed it is in doc/design_notes.md (Run-time budget with no margin).
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|
-| Peak SNDR in the 10 kHz band | at least 72 dB (78 stretch) | 74.0 dB (ff), 74.7 (tt), 76.2 (ss) | model |
-| Model against transistors, ones density | within 0.015 | 0.0039 (every corner) | model and extracted |
+| Peak SNDR in the 10 kHz band | at least 72 dB (78 stretch) | 74.1 dB (ff), 76.1 (ss), 76.7 (tt) | model |
+| Model against transistors, ones density | within 0.015 | 0.0039 (ss and ff), 0.0000 (tt) | model and extracted |
 | Ones density at x = −0.4, 0, +0.4, 256 clocks | within 0.02 of (1 + x)/2 | 0.3125 (ss), 0.5039 (ff), 0.6953 (tt) | extracted |
-| Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.977 (tt) | extracted |
+| Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.979 (tt) | extracted |
 | Power from 1.8 V | at most 80 µW (50 stretch) | 30.0 µW (tt) | extracted |
 | Comparator, 0.5 mV resolved | at most 80 ns at ss | 1.01 ns (ss) | schematic |
 | G2 gain through the core | 5.0 to 7.0 | 5.68 (ss), 5.79 (tt and ff) | extracted |
@@ -40,8 +40,8 @@ The 78 dB stretch row of the SNDR is missed at every corner. The comparator's no
 
 Block figures:
 
-- Model fits in the same run (model bench): α1 = 0.0075, 0.0059 and 0.0097 at tt, ss and ff, k1 = 0.989, 0.991 and 0.988, α2 = 0.0130, 0.0103 and 0.0168, k2 with its previous-bit share 0.170, 0.167 and 0.167, G2 = 5.79, 5.68 and 5.79.
-- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4, 2026-12-23, with R_B still at 10.3 µm): k1 = 0.991, 1.000 and 0.990 and a previous-bit term of −0.4 %, −0.9 % and −0.1 %, against a bar of half the old excess that ff misses (signoff/pending). On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
+- Model fits in the same run (model bench): α1 = 0.0075, 0.0059 and 0.0097 at tt, ss and ff, k1 = 0.987, 0.992 and 0.989, α2 = 0.0131, 0.0106 and 0.0168, k2 = 0.171, 0.160 and 0.166 with a previous-bit share of 0.038, 0.033 and 0.034, G2 = 5.79, 5.68 and 5.79.
+- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4, 2026-12-23, on the decks of commit 8a08a2b): k1 = 0.991, 1.001 and 0.990 and a previous-bit term of −0.4 %, −0.9 % and −0.1 %, against a bar of half the old excess that ff misses (signoff/pending). On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
 - Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (int1_step) and 7.7 µV for C2b (int2_step), against 0.1 mV.
 - Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics. G2's output common mode at ff, 85 C and 1.62 V is 1.158 V, above the 1.15 V of the headroom budget.
 

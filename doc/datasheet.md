@@ -52,15 +52,15 @@ Each figure is the worst over the corners (or the statistic over the mismatch se
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| Peak SNDR in the 10 kHz band, model with extracted-core parameters | ≥ 72 dB | 74.01 dB at ff | model, extracted-core parameters | met |
-| Peak SNDR in the 10 kHz band, model (stretch) | ≥ 78 dB (stretch) | 74.01 dB at ff | model, extracted-core parameters | unmet (stretch) |
+| Peak SNDR in the 10 kHz band, model with extracted-core parameters | ≥ 72 dB | 74.07 dB at ff | model, extracted-core parameters | met |
+| Peak SNDR in the 10 kHz band, model (stretch) | ≥ 78 dB (stretch) | 74.07 dB at ff | model, extracted-core parameters | unmet (stretch) |
 | Ones density at -0.4 of full scale, transistors, 256 clocks | ≥ 0.28 and ≤ 0.32 | 0.3125 at ss xin=-0.4 | extracted | met |
-| Ones density at 0 of full scale, transistors, 256 clocks | ≥ 0.48 and ≤ 0.52 | 0.503906 at ff xin=0.0 | extracted | met |
+| Ones density at 0 of full scale, transistors, 256 clocks | ≥ 0.48 and ≤ 0.52 | 0.503906 at tt xin=0.0 | extracted | met |
 | Ones density at +0.4 of full scale, transistors, 256 clocks | ≥ 0.68 and ≤ 0.72 | 0.695312 at tt xin=0.4 | extracted | met |
-| Largest model-to-transistor difference of the three ones densities | ≤ 0.015 | 0.0039 at tt | model against extracted | met |
-| Recovered 5 kHz sine amplitude over input amplitude, transistors, 1024 clocks | ≥ 0.95 and ≤ 1.05 | 0.977258 at tt | extracted | met |
-| Power with phase generator, bias and reference charge, transistors | ≤ 80 uW | 30.0231 uW at tt | extracted | met |
-| Power, transistors (stretch) | ≤ 50 uW (stretch) | 30.0231 uW at tt | extracted | met (stretch) |
+| Largest model-to-transistor difference of the three ones densities | ≤ 0.015 | 0.0039 at ss | model against extracted | met |
+| Recovered 5 kHz sine amplitude over input amplitude, transistors, 1024 clocks | ≥ 0.95 and ≤ 1.05 | 0.9785 at tt | extracted | met |
+| Power with phase generator, bias and reference charge, transistors | ≤ 80 uW | 29.9556 uW at tt | extracted | met |
+| Power, transistors (stretch) | ≤ 50 uW (stretch) | 29.9556 uW at tt | extracted | met (stretch) |
 | Comparator resolves 0.5 mV of either sign, schematic with wire loads | ≤ 80 ns | 1.0119 ns at ss | schematic | met |
 | G2 differential gain on the extracted core | ≥ 5 and ≤ 7 | 5.68215 at ss | extracted | met |
 | Bias current within 10 % of final, from the supply reaching 90 % | ≤ 10 us | 1.39 us at ss | extracted | met |
@@ -75,7 +75,7 @@ Each figure is the worst over the corners (or the statistic over the mismatch se
 | Comparator input offset at G2's output common mode, clocked by phasegen, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 10 mV over 20 seeds | 7.955182 mV at ff, sigma of 20 samples | schematic | met |
 | Test-mode count, untrimmed, model with mismatch offsets and alpha scaled to -40 C and 85 C resistance, worst start state | ≥ 492 and ≤ 532 | 516 at tt sample 8 | model, extracted-core parameters | met |
 
-Figures from the sign-off run of 2026-12-23 05:24 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 7f83cc6).
+Figures from the sign-off run of 2026-12-23 09:11 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 8a08a2b).
 
 ### Drawn core
 
@@ -83,7 +83,7 @@ Figures from the sign-off run of 2026-12-23 05:24 UTC (`signoff run signoff/penn
 |---|---|---|---|---|
 | G2 differential gain, extracted core | ≥ 5 and ≤ 7 | 5.68218 at ss | extracted | met |
 
-Figures from the sign-off run of 2026-12-23 04:55 UTC (`signoff run signoff/core.toml`, verdict PASS).
+Figures from the sign-off run of 2026-12-23 08:50 UTC (`signoff run signoff/core.toml`, verdict PASS).
 
 The core takes 89,763 µm² and carries 2,971 fF of wiring capacitance, from the same run.
 
@@ -94,15 +94,15 @@ These rows and parts are not met or not built yet, and stand in signoff/pending 
 
 | Item | Reason |
 |---|---|
-| int1_k1_extracted | k1 from the loop's own fit (make fit-k1, 128 clocks at x = 0.4) meets half of the old excess on the schematic (1.0006, 0.9993, 1.0023 at tt, ss, ff) but not on the extracted core after three attempts, each of which misses at one corner (attempt 1 at ss with 1.0221, attempt 3 at ff with 0.9902); attempt 1 (S1 at 1 um with R1-side dummies) gave k1 of 1.0098, 1.0221 and 1.0002 with previous-bit terms of -0.018, -0.028 and -0.009; attempt 2 (RP and RN risers 4 um apart and their tracks apart) gave 0.9677, 0.9733 and 0.9670 with -0.007, -0.014 and -0.002; attempt 3 (RP and RN on the tracks nearest the switches, after netlist trials showed that their coupling to their own C1 tops, not the node's size, lowers k1 by about 0.9 % per fF) gave 0.9910, 0.9998 and 0.9902 with -0.004, -0.009 and -0.001, which meets the bar at tt and ss but not at ff (at least 0.993); the 5 kHz sine gain on the extracted core at tt was 0.975 after attempt 1 |
+| int1_k1_extracted | k1 from the loop's own fit (make fit-k1, 128 clocks at x = 0.4) meets half of the old excess on the schematic (1.0006, 0.9993, 1.0023 at tt, ss, ff) but not on the extracted core after three attempts, each of which misses at one corner (attempt 1 at ss with 1.0221, attempt 3 at ff with 0.9902); attempt 1 (S1 at 1 um with R1-side dummies) gave k1 of 1.0098, 1.0221 and 1.0002 with previous-bit terms of -0.018, -0.028 and -0.009; attempt 2 (RP and RN risers 4 um apart and their tracks apart) gave 0.9677, 0.9733 and 0.9670 with -0.007, -0.014 and -0.002; attempt 3 (RP and RN on the tracks nearest the switches, after netlist trials showed that their coupling to their own C1 tops, not the node's size, lowers k1 by about 0.9 % per fF) gave 0.9910, 0.9998 and 0.9902 with -0.004, -0.009 and -0.001, which meets the bar at tt and ss but not at ff (at least 0.993); the 5 kHz sine gain on the extracted core at tt was 0.975 after attempt 1; with the present decks (5 ns maximum step, marks from 0.6 ns before PH1D to 1.8 ns after, chgtol 3e-14) make fit-k1 gives 0.9908, 1.0008 and 0.9900 at tt, ss and ff, which still misses at ff |
 
 ## Curves
 
-Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-23 05:24 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 7f83cc6), with records of 65536 clocks.
+Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-23 09:11 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 8a08a2b), with records of 65536 clocks.
 
 ![SNDR against input amplitude](datasheet_sndr.png)
 
-![Output spectrum at peak SNDR, ff, -4 dBFS](datasheet_spectrum.png)
+![Output spectrum at peak SNDR, ff, -3 dBFS](datasheet_spectrum.png)
 
 ![Ones density against input, model and transistors](datasheet_density.png)
 

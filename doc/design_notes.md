@@ -177,6 +177,7 @@ The CI run of commit 7f83cc6 gave 135.2 CPU-minutes, under the 150 that .ci/run 
 - Fix: the marks now run from 0.6 ns before each corner's PH1D edge to 1.8 ns after it (25 timepoints instead of 41), since the latch regenerates in 0.25 to 0.9 ns; the maximum step is 5 ns; and the charge floor of the timestep control (chgtol) is 3e-14 C, which loosens the bound only on nodes under about 20 fF. Over 64 clocks at tt and x = 0.4 the Newton iterations fell from 90,260 to 63,292. A 20 ns maximum step saved a little more but stepped over a PH1D edge at tt and gave a decision against the sign of a 654 µV v2, so it is not used.
 - Check against a 50 ps maximum step, run by hand on the sign-off's own modulator decks cut to 64 clocks at tt (x = 0.4), ss (x = 0) and ff (x = −0.4), with only the marks, the step and chgtol changed: no decision against the sign of its own v2 at any corner, down to 10, 27 and 39 µV. The bitstreams matched the 50 ps run for 61, 40 and 39 clocks; the old plan matched for 64, 40 and 19. Before the runs parted, v2 differed from the 50 ps run by at most 275, 176 and 405 µV, against 33, 190 and 209 µV for the old plan. The old plan drifts as far at ss and ff, so this is the accuracy of v2 at the default reltol (see Timestep marks per corner), which grows with the clocks until the runs part, and not the latch. The in-loop fit of int1 over 128 clocks at tt gave k1 of 0.9908 with the new plan, 0.9931 with the old and 0.9918 with the 50 ps step (fit standard error 0.001).
 - The PH1D edge now lands 0.18 to 0.23 ns later than in the 50 ps run (0.02 to 0.08 ns with the old plan), inside the marks at every corner.
+- Result: the CI run of commit 8a08a2b on a clean clone gave 96.1 CPU-minutes over 293 ngspice runs, against 135.2 for 7f83cc6 on a host of the same speed, with 256-clock modulator runs of 186 to 209 s and the sine at 841 s. Both sign-offs passed, with the densities, the model agreement and the test-mode counts as before and the sine gain at 0.9785. On a host 30 % slower, as the run at 174.9 was, the same work would come to about 125 CPU-minutes; that is an estimate, not a run.
 
 An earlier CI run gave 165.1 CPU-minutes while other simulations ran on the same machine beside it, with 256-clock runs at about 850 s instead of 350 s. With more ngspice runs than cores the runs slow each other far more than their share of the cores, so .ci/run now keeps the model and agreement decks to one at a time inside signoff's own jobs.
 

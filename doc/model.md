@@ -38,7 +38,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The SNDR is the peak over an amplitude sweep from −40 to −1 dBFS of 65,536-clock records of a 5.078 kHz sine, from a 4-term Blackman-Harris FFT (penny_gauge/spectrum.py) over the 10 kHz band. Bins within 5 of the tone are the signal, and the first 4 bins are left out.
 
-Fitted parameters and peak SNDR, extracted core, from `make model CORNER=..` on 2026-12-23 with R_B still at 10.3 µm. With R_B at 10.6 µm (G2 of 5.79, 5.68 and 5.79) the CI run of commit 7f83cc6 gave 74.7, 76.2 and 74.0 dB at tt, ss and ff, and the datasheet holds those figures. The noise and k2 tables below are from the earlier runs.
+Fitted parameters and peak SNDR, extracted core, from `make model CORNER=..` on 2026-12-23 with R_B still at 10.3 µm. With R_B at 10.6 µm (G2 of 5.79, 5.68 and 5.79) the CI run of commit 7f83cc6 gave 74.7, 76.2 and 74.0 dB at tt, ss and ff, and the CI run of commit 8a08a2b, on the cheaper timestep plan, 76.7, 76.1 and 74.1 dB; the datasheet holds the later figures. The noise and k2 tables below are from the earlier runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -96,4 +96,4 @@ The agreement bench (`signoff sim signoff/penny_gauge.toml agreement --corner ..
 | 0 | 0.5039 | 0.5000 | 0.5039 | 0.5039 |
 | +0.4 | 0.6953 | 0.6953 | 0.6953 | 0.6953 |
 
-The largest difference is 0.0039 (one count in 256) at tt and at ss, against the 0.015 of the specification (`signoff sim signoff/penny_gauge.toml agreement --corner tt`, and the same at ss). In the CI run of commit 7f83cc6 the largest difference was 0.0039 at tt, ss and ff. Each modulator run took 380 to 470 s of CPU on a shared machine.
+The largest difference is 0.0039 (one count in 256) at tt and at ss, against the 0.015 of the specification (`signoff sim signoff/penny_gauge.toml agreement --corner tt`, and the same at ss). In the CI run of commit 7f83cc6 the largest difference was 0.0039 at tt, ss and ff, and in that of commit 8a08a2b 0.0000 at tt and 0.0039 at ss and ff. Each modulator run took 380 to 470 s of CPU on a shared machine.
