@@ -174,7 +174,7 @@ At ff, 85 C and 1.62 V, G2's output common mode was 1.140 V, below the 1.15 V th
 The CI run of commit 7f83cc6 gave 135.2 CPU-minutes, under the 150 that .ci/run holds. Two runs of commit e33957a, whose decks are the same, gave 159.3 and 162.3 and failed that budget, while both sign-offs passed, and a later CI run of the same decks gave 174.9. The same decks took 10 to 65 % more CPU there (a 256-clock modulator run at tt 316 s against 345 to 454 s, a test-mode sample 2.7 s against 4.5 s), with nothing else running on the machine, so the host was slower. The 256-clock modulator decks of the density rows and of the agreement bench take 92 of the 135 minutes, and the 1024-clock sine 20 more.
 
 - Cause: the work had no margin for a slower host. Of the 365 timepoints a clock at tt took, 186 fell in the 5 ns around the 0.1 ns marks, about 80 at the two CLK edges and about 100 over the settled parts of each phase, where the 2 ns maximum step set them. With the marks narrowed and a 5 ns step, one clock still took about 1,070 Newton iterations: about 700 in the 8 ns after each CLK edge, where phasegen, the switches and the latch move, 235 over the marks and 130 over the remaining 175 ns.
-- Fix: the marks now run from 0.6 ns before each corner's PH1D edge to 1.8 ns after it (25 timepoints instead of 41), since the latch regenerates in 0.25 to 0.9 ns; the maximum step is 5 ns; and the charge floor of the timestep control (chgtol) is 3e-14 C, which loosens the bound only on nodes under about 20 fF. Over 64 clocks at tt and x = 0.4 the Newton iterations fell from 90,260 to 63,292. A 20 ns maximum step saved a little more but stepped over a PH1D edge at tt and gave a decision against the sign of a 654 µV v2, so it is not used.
+- Fix: the marks now run from 0.6 ns before each corner's PH1D edge to 1.8 ns after it (25 timepoints instead of 41), since the latch regenerates in 0.25 to 0.9 ns; the maximum step is 5 ns; and the charge floor of the timestep control (chgtol) is 3e-14 C, which loosens the bound only on nodes under about 20 fF. Over 64 clocks at tt and x = 0.4 the Newton iterations fell from 90,260 to 63,292. A 20 ns maximum step saved a little more but stepped over a PH1D edge at tt and gave a decision against the sign of a 654 µV v2, so it is not used. A bench-side element that senses the latch's differential mode, meant to make the timestep control follow regeneration in place of the marks, failed: with no marks the latch stuck in 21 of 64 clocks at tt and 29 at ss, because the implicit solution settles on the metastable point, whose smooth waveform gives the timestep control nothing to bound.
 - Check against a 50 ps maximum step, run by hand on the sign-off's own modulator decks cut to 64 clocks at tt (x = 0.4), ss (x = 0) and ff (x = −0.4), with only the marks, the step and chgtol changed: no decision against the sign of its own v2 at any corner, down to 10, 27 and 39 µV. The bitstreams matched the 50 ps run for 61, 40 and 39 clocks; the old plan matched for 64, 40 and 19. Before the runs parted, v2 differed from the 50 ps run by at most 275, 176 and 405 µV, against 33, 190 and 209 µV for the old plan. The old plan drifts as far at ss and ff, so this is the accuracy of v2 at the default reltol (see Timestep marks per corner), which grows with the clocks until the runs part, and not the latch. The in-loop fit of int1 over 128 clocks at tt gave k1 of 0.9908 with the new plan, 0.9931 with the old and 0.9918 with the 50 ps step (fit standard error 0.001).
 - The PH1D edge now lands 0.18 to 0.23 ns later than in the 50 ps run (0.02 to 0.08 ns with the old plan), inside the marks at every corner.
 - Result: the CI run of commit 8a08a2b on a clean clone gave 96.1 CPU-minutes over 293 ngspice runs, against 135.2 for 7f83cc6 on a host of the same speed, with 256-clock modulator runs of 186 to 209 s and the sine at 841 s. Both sign-offs passed, with the densities, the model agreement and the test-mode counts as before and the sine gain at 0.9785. On a host 30 % slower, as the run at 174.9 was, the same work would come to about 125 CPU-minutes; that is an estimate, not a run.
