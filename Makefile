@@ -12,10 +12,14 @@ CORE_LEAVES := int1 g2 g2bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout sim fit-k1 model model-noise model-k2 review-r1 test clean FORCE
+.PHONY: all setup netlist layout sim fit-k1 model model-noise model-k2 review-r1 test clean FORCE
 .PRECIOUS: build/bench/%/$(CORNER)/run.sp
 
 all: netlist
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlist: $(NETLISTS) build/schematic/core.spice build/schematic/penny_gauge_top.spice
 

@@ -20,6 +20,8 @@ from penny_gauge.measure import MeasureError, read_figures
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 NOISE_SEED = 20261223
+# The peak SNDR is the mean over these records, so that one lucky noise record cannot carry it.
+NOISE_SEEDS = (NOISE_SEED, 20261224, 20261225, 20261226)
 BAND = 10e3
 SWEEP_CLOCKS = 65536
 SWEEP_DBFS = (-40.0, -20.0, -12.0, -9.0, -7.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0)
@@ -120,10 +122,16 @@ def sine_sndr(parameters, dbfs, clocks=SWEEP_CLOCKS, seed=NOISE_SEED, band=BAND)
     return spectrum.sndr_db(spectrum.bits_to_levels(bits), parameters.fclk, fsig, band), bits, v2
 
 
-def sweep(parameters, levels=SWEEP_DBFS, clocks=SWEEP_CLOCKS, band=BAND):
-    """SNDR at each input level (dBFS), and the peak."""
-    sndrs = [sine_sndr(parameters, level, clocks, band=band)[0] for level in levels]
-    return sndrs, spectrum.peak(levels, sndrs)
+def sweep_seeds(parameters, levels=SWEEP_DBFS, clocks=SWEEP_CLOCKS, band=BAND, seeds=NOISE_SEEDS):
+    """SNDR of every noise seed at each input level (dBFS), a row a level."""
+    return [[sine_sndr(parameters, level, clocks, seed=seed, band=band)[0] for seed in seeds]
+            for level in levels]
+
+
+def sweep(parameters, levels=SWEEP_DBFS, clocks=SWEEP_CLOCKS, band=BAND, seeds=NOISE_SEEDS):
+    """Mean SNDR over the seeds at each input level (dBFS), and the peak of those means."""
+    means = [float(np.mean(row)) for row in sweep_seeds(parameters, levels, clocks, band, seeds)]
+    return means, spectrum.peak(levels, means)
 
 
 # NOISE ESTIMATES
@@ -454,9 +462,13 @@ def bench(limit):
     print(f"noise_comparator_estimate_uv = {1e6 * parameters.noise_comparator:.4g}")
 
     # amplitude sweep
-    sndrs, (level, best) = sweep(parameters)
-    for swept, value in zip(SWEEP_DBFS, sndrs):
-        print(f"sweep: {swept:+.1f} dBFS gives {value:.2f} dB")
+    table = sweep_seeds(parameters)
+    means = [float(np.mean(row)) for row in table]
+    level, best = spectrum.peak(SWEEP_DBFS, means)
+    for swept, value in zip(SWEEP_DBFS, means):
+        print(f"sweep: {swept:+.1f} dBFS gives {value:.2f} dB, mean of {len(NOISE_SEEDS)} seeds")
+    for seed, value in zip(NOISE_SEEDS, table[SWEEP_DBFS.index(level)]):
+        print(f"at {level:+.1f} dBFS, seed {seed}: {value:.2f} dB")
     _, bits, v2 = sine_sndr(parameters, level)
     print(f"comparator_gain_per_v = {comparator_gain(bits, v2):.4g}")
     print(f"sndr_peak_level_dbfs = {level:.1f}")
@@ -517,6 +529,7 @@ def noise_alone(parameters):
     cases = [("quantization only", ()), ("R1 (int1) only", ("int1",)), ("G2 (int2) only", ("int2",)),
              ("comparator only", ("comparator",)), ("all sources", NOISE_SOURCES)]
     print("note: noise figures are estimates from .noise with 4kT*R added for the poly bodies")
+    print(f"each peak is the mean of {len(NOISE_SEEDS)} noise seeds at the best level")
     for label, keep in cases:
         _, (level, best) = sweep(parameters.quiet(keep))
         print(f"{label:20s} peak {best:6.2f} dB at {level:+.1f} dBFS")
@@ -533,7 +546,7 @@ def k2_sweep(parameters, k2_values=(0.08, 0.10, 0.12, 0.133, 0.15, 0.18, 0.25),
         for scale in alpha_scales:
             for g2 in g2_values:
                 case = quiet.scaled(scale, g2, k2)
-                _, (_, best) = sweep(case, levels)
+                _, (_, best) = sweep(case, levels, seeds=(NOISE_SEED,))
                 error = density(case, 0.4) - 0.7
                 print(f"{k2:6.3f} {scale:6.2f} {g2:4.1f} {best:8.2f} {error:+10.4f} "
                       f"{g2 * case.alpha1 / k2:9.3f}")

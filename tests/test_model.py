@@ -207,3 +207,22 @@ def test_modulator_deck_gets_the_samples(tmp_path):
     text = model.compose("benches/modulator.sp", "header.spice", netlist, [("xin", -0.4)], samples=True)
     assert "samples.txt" in text and "save PH1D PH2D" in text
     assert text.index("samples.txt") < text.index("rusage")
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_peak_is_the_mean_of_the_seeds_at_the_best_level(monkeypatch, order):
+    """One lucky record at -9 dBFS must not carry the peak past a steadier -6 dBFS."""
+    seeds = (11, 12)[::order]
+    table = {(-9.0, 11): 80.0, (-9.0, 12): 70.0, (-6.0, 11): 76.5, (-6.0, 12): 75.5}
+    monkeypatch.setattr(model, "sine_sndr",
+                        lambda parameters, level, clocks, seed, band: (table[(level, seed)], None, None))
+    means, (level, best) = model.sweep(parameters(), levels=(-9.0, -6.0), seeds=seeds)
+    assert means == pytest.approx([75.0, 76.0])
+    assert (level, best) == (-6.0, pytest.approx(76.0))
+
+
+def test_sweep_seeds_differ():
+    p = parameters(noise_int1=5e-6, noise_comparator=5e-4)
+    rows = model.sweep_seeds(p, levels=(-6.0,), clocks=16384)
+    assert len(rows[0]) == len(model.NOISE_SEEDS)
+    assert len(set(rows[0])) == len(model.NOISE_SEEDS)

@@ -64,6 +64,12 @@ layout/core.tcl draws the core in Magic from the kit's own device cells: int1 (l
 
 ## Use
 
+On a fresh machine, install the Python packages that the project imports (NumPy, SciPy, pytest, Matplotlib and KLayout's module, listed in requirements.txt) once:
+
+```
+make setup                                 # python3 -m pip install -r requirements.txt
+```
+
 ```
 make sim                                   # whole modulator on transistors, 256 clocks, tt, 1.8 V, 27 C, x = 0
 make sim CORNER=ss VDD=1.62 TEMP=-40 XIN=0.4
@@ -84,7 +90,7 @@ make test                                  # what CI runs: unit tests, then sign
 
 ## Tools
 
-The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Python module for the layout picture), Icarus Verilog 13, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd), GNU make, Python 3.11 with NumPy, SciPy and pytest (and Matplotlib for `make datasheet`), and `signoff`, the sign-off command installed on the machine. `signoff run signoff/penny_gauge.toml` runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Python module for the layout picture), Icarus Verilog 13, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd), GNU make, Python 3.11 with the packages of requirements.txt (`make setup`), and `signoff`, the sign-off command installed on the machine. `signoff run signoff/penny_gauge.toml` runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Files
 
