@@ -552,6 +552,24 @@ def k2_sweep(parameters, k2_values=(0.08, 0.10, 0.12, 0.133, 0.15, 0.18, 0.25),
                       f"{g2 * case.alpha1 / k2:9.3f}")
 
 
+def alpha2_sweep(parameters, alpha2_scales=(1.0, 1.5, 2.0), k2_scales=(1.0, 0.8, 0.67)):
+    """Peak SNDR, every source on, with a larger v2 swing: alpha2 scaled and k2 moved with it.
+
+    e2 grows with alpha2, so only the comparator's share of the noise falls.
+    """
+    levels = (-6.0, -4.0, -3.0, -2.0, -1.0)
+    print("note: noise figures are estimates from .noise with 4kT*R added for the poly bodies")
+    print(f"{'alpha2 x':>8} {'k2':>6} {'peak dB':>8} {'level':>6}")
+    for alpha2_scale in alpha2_scales:
+        for k2_scale in k2_scales:
+            case = dataclasses.replace(
+                parameters, alpha2=parameters.alpha2 * alpha2_scale,
+                beta2=1 - (1 - parameters.beta2) * alpha2_scale,
+                noise_int2=parameters.noise_int2 * alpha2_scale, k2=parameters.k2 * k2_scale)
+            _, (level, best) = sweep(case, levels)
+            print(f"{alpha2_scale:8.2f} {case.k2:6.3f} {best:8.2f} {level:+6.1f}")
+
+
 def load(path):
     return Parameters(**json.loads(pathlib.Path(path).read_text()))
 
@@ -559,8 +577,8 @@ def load(path):
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=("bench", "agreement", "noise", "k2"))
-    parser.add_argument("parameters", nargs="?", help="parameters.json of a model bench run (noise, k2)")
+    parser.add_argument("command", choices=("bench", "agreement", "noise", "k2", "alpha2"))
+    parser.add_argument("parameters", nargs="?", help="parameters.json of a model bench run (noise, k2, alpha2)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("MODEL_JOBS", "0")),
                         help="simulations at once, 0 for all")
     args = parser.parse_args(argv)
@@ -572,7 +590,8 @@ def main(argv=None):
         else:
             if not args.parameters:
                 raise MeasureError(f"{args.command} needs the parameters.json of a model bench run")
-            (noise_alone if args.command == "noise" else k2_sweep)(load(args.parameters))
+            sweeps = {"noise": noise_alone, "k2": k2_sweep, "alpha2": alpha2_sweep}
+            sweeps[args.command](load(args.parameters))
     except (MeasureError, OSError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

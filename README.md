@@ -79,6 +79,7 @@ make crossings                             # each block's shortest bench at the 
 make model CORNER=ss                       # Python model fitted to the extracted core, peak SNDR from a long sine sweep
 make model-noise CORNER=ss                 # peak SNDR with each noise source alone, from that fit
 make model-k2 CORNER=ss                    # k2 against alpha x0.66 to x1.37 and G2 5 to 7, from that fit
+make model-alpha2 CORNER=ss                # peak SNDR with alpha2 x1 to x2 and k2 moved with it, from that fit
 make testmode                              # test-mode count over 20 mismatch seeds at tt, ss and ff
 make counter                               # the counter's self-checking bench and reset test in Icarus
 make flow                                  # the counter through the OpenROAD flow on sky130_fd_sc_hd
