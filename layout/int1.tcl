@@ -98,7 +98,8 @@ proc draw_int1 {} {
     array unset spans
 
     # C1 ARRAY
-    # Columns P N N P (common centroid along x) between a ring of dummy units tied to VSS.
+    # Columns P N N P P N N P (common centroid along x) between a ring of dummy units tied to the
+    # supplies.
     # Channels above and below the active columns carry the plates out to the right.
     set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
     set column [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 4]
@@ -106,8 +107,11 @@ proc draw_int1 {} {
     set half 63.2               ;# half height of a four-unit column
     set channel 10.0
     set rowy [expr {$half + $channel + 15.2}]
-    set names {DUMC0 C1P_A C1N_A C1N_B C1P_B DUMC5}
-    foreach c {0 1 2 3 4 5} {
+    set names {DUMC0 C1P_A C1N_A C1N_B C1P_B C1P_C C1N_C C1N_D C1P_D DUMC9}
+    set pcolumns {1 4 5 8}
+    set ncolumns {2 3 6 7}
+    set last [expr {[llength $names] - 1}]
+    for {set c 0} {$c <= $last} {incr c} {
         set x [expr {$colpitch * $c}]
         int1::place $column $x 0 [lindex $names $c]
         int1::place $unit $x $rowy DUMT$c
@@ -116,13 +120,13 @@ proc draw_int1 {} {
             int1::rect metal4 [expr {$x + 14.0}] [expr {$y - 1.0}] [expr {$x + 15.5}] [expr {$y + 1.0}]
         }
     }
-    foreach c {0 5} {
+    foreach c [list 0 $last] {
         set x [expr {$colpitch * $c}]
         int1::rect metal4 [expr {$x + 14.0}] -16.8 [expr {$x + 15.5}] -14.8
     }
 
     # TRANSISTOR BLOCK
-    set x0 196.0
+    set x0 [expr {$colpitch * $last + 26.0}]
     set nbase -30.0                ;# NMOS source and drain columns end here
     set pbase 9.0                  ;# PMOS source and drain columns end here
     # RP and RN take the tracks nearest the switches, away from the C1 tops and G2's gates. Their
@@ -231,20 +235,20 @@ proc draw_int1 {} {
     int1::tapstrip nsubdiff [expr {$x0 - 2.0}] [expr {$rowend + 1.0}] [expr {$pbase + 0.9}] psd VDD
 
     # R1 STRIPS
-    # Each R1 is four 33.75 um segments in series, interleaved P N P N P N P N between dummies,
-    # right beside S1, because every fF on RP or RN raises alpha1 by about 1 % and lowers k1.
-    # The strips sit between the NMOS and PMOS channels, with both R1-to-S1 ends at the bottom.
-    set strip [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l 33.75 nx 1 guard 0]
+    # Each R1 is two 32.2 um segments in series, interleaved P N P N between dummies, right beside
+    # S1, because every fF on RP or RN raises alpha1 and lowers k1. The strips sit between the NMOS
+    # and PMOS channels, with both R1-to-S1 ends at the bottom.
+    set strip [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l 32.2 nx 1 guard 0]
     # The two risers stand 4 um apart to keep the RP-to-RN coupling small. The fit moved less with
     # it than with coupling to the top plates, so the tracks may sit side by side.
     set xr(RP) [expr {$rowend + 0.5}]
     set xr(RN) [expr {$rowend + 4.5}]
     set rx0 [expr {$rowend + 7.0}]
     set ry -10.5                   ;# strip centre, between the channels
-    set head [expr {33.75 / 2 + 1.03}]
+    set head [expr {32.2 / 2 + 1.03}]
     set top [expr {$ry + $head}]
     set bottom [expr {$ry - $head}]
-    set order {DUM1 R1P_1 R1N_1 R1P_2 R1N_2 R1P_3 R1N_3 R1P_4 R1N_4 DUM2}
+    set order {DUM1 R1P_1 R1N_1 R1P_2 R1N_2 DUM2}
     set i 0
     foreach name $order {
         set rx($name) [expr {$rx0 + 2.0 * $i}]
@@ -253,26 +257,22 @@ proc draw_int1 {} {
     }
     set rend [expr {$rx0 + 2.0 * [llength $order]}]
 
-    # P jumpers in metal2 beyond the heads, N jumpers in metal3 on the heads
+    # P jumper in metal2 beyond the heads, N jumper in metal3 on the heads
     int1::stub nsd XP $rx(R1P_1) $bottom
-    foreach {a b y} [list R1P_1 R1P_2 $top R1P_2 R1P_3 $bottom R1P_3 R1P_4 $top] {
-        set jy [expr {$y > $ry ? $y + 2.0 : $y - 1.2}]
-        foreach name [list $a $b] {
-            int1::pad via1 $rx($name) $y 0.32
-            int1::rect metal2 [expr {$rx($name) - 0.13}] [expr {min($y, $jy)}] [expr {$rx($name) + 0.13}] [expr {max($y, $jy)}]
-        }
-        int1::rect metal2 [expr {$rx($a) - 0.13}] [expr {$jy - 0.13}] [expr {$rx($b) + 0.13}] [expr {$jy + 0.13}]
+    set jy [expr {$top + 2.0}]
+    foreach name {R1P_1 R1P_2} {
+        int1::pad via1 $rx($name) $top 0.32
+        int1::rect metal2 [expr {$rx($name) - 0.13}] $top [expr {$rx($name) + 0.13}] $jy
     }
-    int1::stub nsd RP $rx(R1P_4) $bottom
+    int1::rect metal2 [expr {$rx(R1P_1) - 0.13}] [expr {$jy - 0.13}] [expr {$rx(R1P_2) + 0.13}] [expr {$jy + 0.13}]
+    int1::stub nsd RP $rx(R1P_2) $bottom
     int1::stub nsd XN $rx(R1N_1) $bottom
-    foreach {a b y} [list R1N_1 R1N_2 $top R1N_2 R1N_3 $bottom R1N_3 R1N_4 $top] {
-        foreach name [list $a $b] {
-            int1::pad via1 $rx($name) $y 0.32
-            int1::pad via2 $rx($name) $y 0.4
-        }
-        int1::rect metal3 [expr {$rx($a) - 0.2}] [expr {$y - 0.2}] [expr {$rx($b) + 0.2}] [expr {$y + 0.2}]
+    foreach name {R1N_1 R1N_2} {
+        int1::pad via1 $rx($name) $top 0.32
+        int1::pad via2 $rx($name) $top 0.4
     }
-    int1::stub nsd RN $rx(R1N_4) $bottom
+    int1::rect metal3 [expr {$rx(R1N_1) - 0.2}] [expr {$top - 0.2}] [expr {$rx(R1N_2) + 0.2}] [expr {$top + 0.2}]
+    int1::stub nsd RN $rx(R1N_2) $bottom
     foreach name {DUM1 DUM2} {
         int1::pad via1 $rx($name) $top 0.32
         int1::rect metal2 [expr {$rx($name) - 0.13}] $bottom [expr {$rx($name) + 0.13}] $top
@@ -312,12 +312,12 @@ proc draw_int1 {} {
 
     # Plate buses from the array channels
     set top1 64.7 ; set top2 69.5
-    foreach c {1 4} {
+    foreach c $pcolumns {
         set x [expr {$colpitch * $c - 0.73}]
         int1::rect metal4 [expr {$x - 0.26}] $half [expr {$x + 0.26}] [expr {$top1 + 1.2}]
         int1::rect metal3 [expr {$colpitch * $c - 2.0}] -62.0 [expr {$colpitch * $c + 2.0}] -$top2
     }
-    foreach c {2 3} {
+    foreach c $ncolumns {
         set x [expr {$colpitch * $c - 0.73}]
         int1::rect metal4 [expr {$x - 0.26}] -$half [expr {$x + 0.26}] -$top1
         int1::rect metal3 [expr {$colpitch * $c - 2.0}] 62.0 [expr {$colpitch * $c + 2.0}] [expr {$top2 + 1.2}]
@@ -338,7 +338,7 @@ proc draw_int1 {} {
     int1::rect metal4 -15.0 [expr {$rowy - 1.0}] [expr {$xr(DUMMY_VDD) + 0.2}] [expr {$rowy + 1.0}]
     int1::rect metal4 -0.99 [expr {-$rowy}] -0.47 -$half
     # The right dummy column reaches the bottom row under the channel, in metal2
-    set x [expr {5 * $colpitch + 14.9}]
+    set x [expr {$last * $colpitch + 14.9}]
     int1::pad via2 $x -55.0 0.4
     int1::pad via2 $x [expr {-$rowy + 14.4}] 0.4
     int1::rect metal2 [expr {$x - 0.2}] [expr {-$rowy + 14.4}] [expr {$x + 0.2}] -55.0

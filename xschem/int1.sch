@@ -235,7 +235,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} -2200 140 3 1 {name=MMCPN L=0.15 W=2 nf=1 mu
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2200 180 1 1 {name=MMCPP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -2270 160 0 0 {name=l24 lab=VCM}
 C {devices/lab_pin.sym} -2270 80 0 0 {name=l25 lab=TM}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -2000 0 3 0 {name=R1P L=135 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -2000 0 3 0 {name=R1P L=64.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} -2060 0 0 0 {name=l27 lab=XP}
 C {devices/lab_pin.sym} -2000 40 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1800 -20 3 1 {name=MS1PN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -243,7 +243,7 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1800 20 1 1 {name=MS1PP L=0.35 W=1 nf=1 mul
 C {devices/lab_wire.sym} -1950 0 0 0 {name=l31 lab=RP}
 C {devices/lab_pin.sym} -1800 -60 0 0 {name=l32 lab=PH1D}
 C {devices/lab_pin.sym} -1800 60 0 0 {name=l33 lab=PH1DB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 30 0 0 {name=C1P model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 30 0 0 {name=C1P model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1400 -20 3 1 {name=MS2PN L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1400 20 1 1 {name=MS2PP L=0.35 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_wire.sym} -1680 0 0 0 {name=l37 lab=T1P}
@@ -269,7 +269,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2200 140 1 0 {name=MMCNN L=0.15 W=2 nf=1 mul
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2200 180 3 0 {name=MMCNP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} 2270 160 0 1 {name=l24 lab=VCM}
 C {devices/lab_pin.sym} 2270 80 0 1 {name=l25 lab=TM}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 0 1 1 {name=R1N L=135 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 0 1 1 {name=R1N L=64.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 2060 0 0 1 {name=l27 lab=XN}
 C {devices/lab_pin.sym} 2000 40 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1800 -20 1 0 {name=MS1NN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -277,7 +277,7 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1800 20 3 0 {name=MS1NP L=0.35 W=1 nf=1 mult
 C {devices/lab_wire.sym} 1950 0 0 1 {name=l31 lab=RN}
 C {devices/lab_pin.sym} 1800 -60 0 1 {name=l32 lab=PH1D}
 C {devices/lab_pin.sym} 1800 60 0 1 {name=l33 lab=PH1DB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 30 0 1 {name=C1N model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 30 0 1 {name=C1N model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1400 -20 1 0 {name=MS2NN L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1400 20 3 0 {name=MS2NP L=0.35 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_wire.sym} 1680 0 0 1 {name=l37 lab=T1N}
@@ -340,14 +340,15 @@ C {devices/lab_wire.sym} -2200 -200 0 0 {name=l127 lab=TMB}
 T {TEST-MODE MUX} -2290 -130 0 0 0.3 0.3 {}
 T {lvt 2/0.15 and 2/0.35, R_on far below R1
 and flat over 0.6 to 1.2 V at ss} -2290 270 0 0 0.2 0.2 {}
-T {R1, L=135 for
-R1 near 1M} -2050 60 0 0 0.2 0.2 {}
+T {R1, L=64.4 for R1 near 500k: a little under
+half of 135, because S1 and the mux are now
+a larger share of the branch} -2050 60 0 0 0.2 0.2 {}
 T {S1, lvt 1/0.15 and 1/0.35, R_on at most 26k
 over 0.6 to 1.2 V at ss, small channel charge} -1840 100 0 0 0.2 0.2 {}
 T {S1 DUMMY, lvt 0.42/0.15 and 0.42/0.35, clocked
 against S1: takes up the channel charge that
 S1 leaves on RP, so k1 stays near 1} -2000 190 0 0 0.2 0.2 {}
-T {C1 near 14p
+T {C1 near 29p, 16 units
 a1 = T_int/(R1 C1)} -1580 60 0 0 0.2 0.2 {}
 T {S2, minimum: drives only
 the G2 gate, low injection} -1440 100 0 0 0.2 0.2 {}
