@@ -4,6 +4,7 @@ namespace eval int1 {
     variable pitch 2.0          ;# device pitch in a row
     variable track 1.0          ;# metal3 track pitch
     variable riser 1.2          ;# metal4 riser pitch
+    variable spurs {T1N RP -1 5.5 T1P RN 1 5.8}  ;# top plate, riser, side, length above RP's track
     variable tracks
     variable spans
     variable risers
@@ -179,7 +180,7 @@ proc draw_int1 {} {
         MS2NN nfet_01v8_lvt 0.42 0.15 T1N PH2D OUTN
         MMCNN nfet_01v8_lvt 2 0.15 VCM TM XN
         MMXNN nfet_01v8_lvt 2 0.15 VINN TMB XN
-        MS1PN nfet_01v8_lvt 1 0.15 RP PH1D T1P
+        MS1PN nfet_01v8_lvt 1 0.15 T1P PH1D RP
         MDS1PN nfet_01v8_lvt 0.42 0.15 RP PH1DB RP
         MDS1NN nfet_01v8_lvt 0.42 0.15 RN PH1DB RN
         MS1NN nfet_01v8_lvt 1 0.15 RN PH1D T1N
@@ -211,10 +212,10 @@ proc draw_int1 {} {
         MS2NP pfet_01v8_lvt 0.42 0.35 T1N PH2DB OUTN
         MMCNP pfet_01v8_lvt 2 0.35 VCM TMB XN
         MMXNP pfet_01v8_lvt 2 0.35 VINN TM XN
-        MS1PP pfet_01v8_lvt 1 0.35 RP PH1DB T1P
-        MDS1PP pfet_01v8_lvt 0.42 0.35 RP PH1D RP
-        MDS1NP pfet_01v8_lvt 0.42 0.35 RN PH1D RN
         MS1NP pfet_01v8_lvt 1 0.35 RN PH1DB T1N
+        MDS1NP pfet_01v8_lvt 0.42 0.35 RN PH1D RN
+        MDS1PP pfet_01v8_lvt 0.42 0.35 RP PH1D RP
+        MS1PP pfet_01v8_lvt 1 0.35 T1P PH1DB RP
     }
     set x [expr {$x0 + 1.0}]
     foreach {name model w l left gate right} $nrow {
@@ -277,6 +278,20 @@ proc draw_int1 {} {
         int1::pad via1 $rx($name) $top 0.32
         int1::rect metal2 [expr {$rx($name) - 0.13}] $bottom [expr {$rx($name) + 0.13}] $top
         int1::stub nsd VSS $rx($name) $bottom
+    }
+
+    # CROSS COUPLING
+    # S1 couples each R1-to-S1 node to its own top plate by under 1 fF. A metal4 spur of the other
+    # top plate beside each riser adds a matched coupling to the other side, so the bit-dependent
+    # step of RP and RN in PH2 moves both tops alike and leaves v1 alone.
+    # Each spur stands on the outer side of its riser, as far from the other riser as it can.
+    foreach {net beside side length} $int1::spurs {
+        set x [expr {$xr($beside) + 0.65 * $side}]
+        set y0 [int1::track_y nsd $net]
+        set y1 [expr {[int1::track_y nsd RP] + $length}]
+        int1::pad via3 $x $y0 0.4
+        int1::reach nsd $net $x
+        int1::rect metal4 [expr {$x - 0.15}] [expr {$y0 - 0.2}] [expr {$x + 0.15}] $y1
     }
 
     # RISERS
