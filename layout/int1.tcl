@@ -132,7 +132,8 @@ proc draw_int1 {} {
     set pbase 9.0                  ;# PMOS source and drain columns end here
     # RP and RN take the tracks nearest the switches, away from the C1 tops and G2's gates. Their
     # swing in PH2 depends on the bit, and each fF from either to its own top plate lowers k1 by
-    # about 0.9 %.
+    # about 0.4 % with C1 at 16 units. S1 at the row's end is mirrored between the two rows, so the
+    # T1P and T1N stubs cross the RP and RN tracks alike.
     set nsd {RP RN VINP VINN XP XN VCM T1P T1N OUTP OUTN B1P B1N VREFP VREFN TMB VSS
              SEL1B SEL1 STACK1 SEL0B SEL0 STACK0 SELCM SELCMB}
     set psd {RP RN VINP VINN XP XN VCM T1P T1N OUTP OUTN B1P B1N VREFP VREFN TMB VDD

@@ -184,3 +184,30 @@ An earlier CI run gave 165.1 CPU-minutes while other simulations ran on the same
 ## Fault patch after the comparator redraw
 
 Redrawing the comparator moved the lines around its input pair, so tests/faults/comparator_pair_narrow.patch no longer applied. The patch was written again against the new drawing with the same change (M2 and M3 at W 1, L 0.5), and the netlist of the patched copy carries W = 1 for both.
+
+## C1 doubled and R1 halved
+
+For the 80 dB aim C1 went from 8 to 16 units of 30 × 30 µm a side (about 29 pF) and R1 from L = 135 µm to 64.4 µm, so R1's noise power halves while α1 stays where it was. Halving L alone (67.5 µm) gave α1 of 0.00625 against 0.00653 at tt in the step bench, because S1 and the test-mode mux keep their resistance and become a larger share of the branch. The figures below are from `make bench-int1_step` on the schematic, at commit 66df4d0 before the change and 8b5be99 after it.
+
+| Corner | α1 before | α1 after | k1 before | k1 after |
+|---|---|---|---|---|
+| tt | 0.006534 | 0.006540 | 1.0016 | 1.0011 |
+| ss | 0.004932 | 0.004876 | 1.0037 | 1.0025 |
+| ff | 0.008728 | 0.008849 | 1.0002 | 1.0001 |
+
+The S1 dummies stay at 0.42 µm, since the step bench shows no k1 error to take up. The C1 array now has eight active columns in the order P N N P P N N P inside the dummy ring, and each R1 is two 32.2 µm strips, interleaved P N P N between dummies beside S1. The core is 116,425 µm² with 4,565 fF of extracted wiring (core.area_um2 and core.wiring_fF of `signoff run signoff/core.toml`, commit eb011b3), against 89,763 µm² and 2,971 fF before.
+
+## k1 on the extracted core after C1 was doubled
+
+The in-loop fit of the first drawing with the larger C1 (attempt 4, commit 8b5be99, `make fit-k1`) gave k1 of 0.9928 at tt and 0.9925 at ff, against the 0.993 bar, with previous-bit terms of +0.07 % and +0.08 %. The sum of k1 and its previous-bit term went from 0.987 to 0.9935 at tt, so the total error did halve with C1. The present-bit k1 gained less, because the R1-to-S1 node now settles through half the resistance in phase 2 and carries almost none of the bit before into the next clock, which had offset part of the error.
+
+- Cause: the couplings of RP and RN to their own top plates were 0.74 and 0.97 fF, and to the other tops only 0.11 and 0.04 fF. Most of it sits in S1 itself and its stubs. In the extracted netlist at tt, deleting the two own couplings gave k1 of 0.9959, and adding cross couplings equal to them gave 0.9958, so a matched cross coupling does as well as none.
+- Fix (attempt 5): S1 and its dummy are mirrored between the NMOS and PMOS rows, so that one T1P stub and one T1N stub cross the RP and RN tracks. A metal4 spur of T1N stands on the outer side of the RP riser (5.5 µm), and one of T1P on the outer side of the RN riser (5.8 µm). The lengths were set from the extracted netlist (`signoff sim signoff/core.toml g2`).
+- Result (commit eb011b3): RP couples 0.731 fF to T1P and 0.730 fF to T1N, RN 0.889 fF to T1N and 0.898 fF to T1P. `make fit-k1` gave the figures below, which meet the bar at every corner.
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| 4: C1 at 16 units, R1 at 64.4 µm, tracks as before | 0.9928 | not run | 0.9925 |
+| 5: S1 mirrored, cross-coupling spurs | 0.9976 | 1.0001 | 0.9962 |
+
+With attempt 5 the previous-bit terms are +0.07 %, +0.15 % and +0.05 % and α1 in the loop is 0.00680, 0.00517 and 0.00900 at tt, ss and ff. These values are lower than the model fits of the old core (0.0075, 0.0059 and 0.0097), because the drawn R1-to-S1 node now shares its charge with a C1 twice as large.
