@@ -202,7 +202,7 @@ The S1 dummies stay at 0.42 µm, since the step bench shows no k1 error to take 
 The in-loop fit of the first drawing with the larger C1 (attempt 4, commit 8b5be99, `make fit-k1`) gave k1 of 0.9928 at tt and 0.9925 at ff, against the 0.993 bar, with previous-bit terms of +0.07 % and +0.08 %. The sum of k1 and its previous-bit term went from 0.987 to 0.9935 at tt, so the total error did halve with C1. The present-bit k1 gained less, because the R1-to-S1 node now settles through half the resistance in phase 2 and carries almost none of the bit before into the next clock, which had offset part of the error.
 
 - Cause: the couplings of RP and RN to their own top plates were 0.74 and 0.97 fF, and to the other tops only 0.11 and 0.04 fF. Most of it sits in S1 itself and its stubs. In the extracted netlist at tt, deleting the two own couplings gave k1 of 0.9959, and adding cross couplings equal to them gave 0.9958, so a matched cross coupling does as well as none.
-- Fix (attempt 5): S1 and its dummy are mirrored between the NMOS and PMOS rows, so that one T1P stub and one T1N stub cross the RP and RN tracks. A metal4 spur of T1N stands on the outer side of the RP riser (5.5 µm), and one of T1P on the outer side of the RN riser (5.8 µm). The lengths were set from the extracted netlist (`signoff sim signoff/core.toml g2`).
+- Fix (attempt 5): S1 and its dummy are mirrored between the NMOS and PMOS rows, so that one T1P stub and one T1N stub cross the RP and RN tracks. A metal4 spur of T1N stands on the outer side of the RP riser (5.5 µm), and one of T1P on the outer side of the RN riser (5.8 µm). The lengths were set from the extracted netlist of `signoff run signoff/core.toml --only lvs,pex`, which takes seconds.
 - Result (commit eb011b3): RP couples 0.731 fF to T1P and 0.730 fF to T1N, RN 0.889 fF to T1N and 0.898 fF to T1P. `make fit-k1` gave the figures below, which meet the bar at every corner.
 
 | Attempt | tt | ss | ff |
