@@ -1,6 +1,6 @@
 penny-gauge G2 transfer through the core for the model: wide DC sweep, noise of the R1 branch and of G2
 .include spice/core.spice
-.param r1_length=135 r2_length=135
+.param r1_length=64.4 r2_length=135
 * G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
 .param v2cm={vdd-0.405-0.561*(vdd-1.8)}
 * ngspice runs no .noise under KLU, so the sparse solver is selected.

@@ -1,5 +1,5 @@
 res_xhigh_po thermal noise against 4kT*R, one bare R1-sized resistor
-.param length=135
+.param length=64.4
 * ngspice runs no .noise under KLU, so the sparse solver is selected.
 .option sparse
 

@@ -1,5 +1,5 @@
 penny-gauge comparator offset and poly resistance for the test-mode count, one mismatch sample
-.param r1_length=135 r2_length=135
+.param r1_length=64.4 r2_length=135
 * G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
 .param vicm={vdd-0.405-0.561*(vdd-1.8)}
 .param tclk={1/fclk}
