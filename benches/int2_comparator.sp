@@ -42,8 +42,8 @@ Cph2db ph2db 0 30f
 * steps to g2hold in the PH1 of that clock, while S3 is open.
 Vg2p g2p_src 0 pwl(0 {v2cm+g2start/2} {tstart+tclk/4} {v2cm+g2start/2} {tstart+tclk/4+1n} {v2cm+g2hold/2})
 Vg2n g2n_src 0 pwl(0 {v2cm-g2start/2} {tstart+tclk/4} {v2cm-g2start/2} {tstart+tclk/4+1n} {v2cm-g2hold/2})
-Rg2p g2p_src g2p 1meg
-Rg2n g2n_src g2n 1meg
+Rg2p g2p_src g2p 500k
+Rg2n g2n_src g2n 500k
 
 * DEVICES
 Xint2 g2p g2n vrefp vrefn vcm ph1 ph1b ph2 ph2b ph2d ph2db d db v2p v2n vdd 0 int2

@@ -31,8 +31,8 @@ Rcm cm_src vcm 1k
 * difference steps to xin after the first PH2D, so the run opens at v2 = -k2 V_R.
 Vg2p g2p 0 PWL(0 {vdd-g2drop} 10n {vdd-g2drop} 11n {vdd-g2drop+xin/2})
 Vg2n g2n 0 PWL(0 {vdd-g2drop} 10n {vdd-g2drop} 11n {vdd-g2drop-xin/2})
-Rg2p g2p inp 1meg
-Rg2n g2n inn 1meg
+Rg2p g2p inp 500k
+Rg2n g2n inn 500k
 
 * PHASES
 * The run opens in PH2. D falls in the PH1 of clock 15, so clocks 0 to 14

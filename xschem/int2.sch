@@ -196,50 +196,50 @@ C {devices/opin.sym} -500 0 0 0 {name=p14 lab=OUTP}
 C {devices/opin.sym} 500 0 0 1 {name=p15 lab=OUTN}
 C {devices/iopin.sym} -760 -700 0 1 {name=p16 lab=VDD}
 C {devices/iopin.sym} -1300 520 0 1 {name=p17 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1200 -20 3 1 {name=MS3PN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1200 20 1 1 {name=MS3PP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1200 -20 3 1 {name=MS3PN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1200 20 1 1 {name=MS3PP L=0.35 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -1200 -60 1 0 {name=l1 lab=PH2D}
 C {devices/lab_pin.sym} -1200 60 3 0 {name=l2 lab=PH2DB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C2AP model=cap_mim_m3_1 W=30 L=28 MF=5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -960 60 0 0 {name=C2BP model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C2AP model=cap_mim_m3_1 W=30 L=28 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -960 60 0 0 {name=C2BP model=cap_mim_m3_1 W=25.5 L=25.5 MF=2 spiceprefix=X}
 C {devices/lab_wire.sym} -920 140 0 0 {name=l3 lab=B2P}
-C {sky130_fd_pr/nfet3_01v8.sym} -1020 200 0 0 {name=MSR1PN L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -980 200 2 0 {name=MSR1PP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} -1020 200 0 0 {name=MSR1PN L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -980 200 2 0 {name=MSR1PP L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -1000 260 3 0 {name=l4 lab=VREFP}
 C {devices/lab_pin.sym} -1040 280 3 0 {name=l5 lab=SEL1}
 C {devices/lab_pin.sym} -960 280 3 0 {name=l6 lab=SEL1B}
-C {sky130_fd_pr/nfet3_01v8.sym} -860 200 0 0 {name=MSR0PN L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -820 200 2 0 {name=MSR0PP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} -860 200 0 0 {name=MSR0PN L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -820 200 2 0 {name=MSR0PP L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -840 260 3 0 {name=l7 lab=VREFN}
 C {devices/lab_pin.sym} -880 280 3 0 {name=l8 lab=SEL0}
 C {devices/lab_pin.sym} -800 280 3 0 {name=l9 lab=SEL0B}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -700 200 0 0 {name=MSCMPN L=0.15 W=40 nf=1 mult=1 ad="'40*0.29'" pd="'2*(40+0.29)'" as="'40*0.29'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -660 200 2 0 {name=MSCMPP L=0.35 W=40 nf=1 mult=1 ad="'40*0.29'" pd="'2*(40+0.29)'" as="'40*0.29'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -660 200 2 0 {name=MSCMPP L=0.35 W=80 nf=1 mult=1 ad="'80*0.29'" pd="'2*(80+0.29)'" as="'80*0.29'" ps="'2*(80+0.29)'" nrd="'0.29/80'" nrs="'0.29/80'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -680 260 3 0 {name=l10 lab=VCM}
 C {devices/lab_pin.sym} -720 280 3 0 {name=l11 lab=SELCM}
 C {devices/lab_pin.sym} -640 280 3 0 {name=l12 lab=SELCMB}
 C {devices/capa.sym} -1260 30 0 0 {name=Cw9 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/capa.sym} -600 170 0 0 {name=Cw11 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/capa.sym} -560 30 0 0 {name=Cw13 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1200 -20 1 0 {name=MS3NN L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 20 3 0 {name=MS3NP L=0.35 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1200 -20 1 0 {name=MS3NN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 20 3 0 {name=MS3NP L=0.35 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} 1200 -60 1 0 {name=l13 lab=PH2D}
 C {devices/lab_pin.sym} 1200 60 3 0 {name=l14 lab=PH2DB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 60 0 1 {name=C2AN model=cap_mim_m3_1 W=30 L=28 MF=5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 60 0 1 {name=C2BN model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 60 0 1 {name=C2AN model=cap_mim_m3_1 W=30 L=28 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 60 0 1 {name=C2BN model=cap_mim_m3_1 W=25.5 L=25.5 MF=2 spiceprefix=X}
 C {devices/lab_wire.sym} 920 140 0 1 {name=l15 lab=B2N}
-C {sky130_fd_pr/nfet3_01v8.sym} 1020 200 0 1 {name=MSR1NN L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 980 200 2 1 {name=MSR1NP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1020 200 0 1 {name=MSR1NN L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 200 2 1 {name=MSR1NP L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} 1000 260 3 0 {name=l16 lab=VREFN}
 C {devices/lab_pin.sym} 1040 280 3 0 {name=l17 lab=SEL1}
 C {devices/lab_pin.sym} 960 280 3 0 {name=l18 lab=SEL1B}
-C {sky130_fd_pr/nfet3_01v8.sym} 860 200 0 1 {name=MSR0NN L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 820 200 2 1 {name=MSR0NP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 860 200 0 1 {name=MSR0NN L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 200 2 1 {name=MSR0NP L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} 840 260 3 0 {name=l19 lab=VREFP}
 C {devices/lab_pin.sym} 880 280 3 0 {name=l20 lab=SEL0}
 C {devices/lab_pin.sym} 800 280 3 0 {name=l21 lab=SEL0B}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 200 0 1 {name=MSCMNN L=0.15 W=40 nf=1 mult=1 ad="'40*0.29'" pd="'2*(40+0.29)'" as="'40*0.29'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 200 2 1 {name=MSCMNP L=0.35 W=40 nf=1 mult=1 ad="'40*0.29'" pd="'2*(40+0.29)'" as="'40*0.29'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 200 2 1 {name=MSCMNP L=0.35 W=80 nf=1 mult=1 ad="'80*0.29'" pd="'2*(80+0.29)'" as="'80*0.29'" ps="'2*(80+0.29)'" nrd="'0.29/80'" nrs="'0.29/80'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} 680 260 3 0 {name=l22 lab=VCM}
 C {devices/lab_pin.sym} 720 280 3 0 {name=l23 lab=SELCM}
 C {devices/lab_pin.sym} 640 280 3 0 {name=l24 lab=SELCMB}
@@ -247,36 +247,36 @@ C {devices/capa.sym} 1260 30 0 0 {name=Cw10 m=1 value=10f footprint=1206 device=
 C {devices/capa.sym} 600 170 0 0 {name=Cw12 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/capa.sym} 560 30 0 0 {name=Cw14 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} -760 -300 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -640 -620 0 0 {name=MA1PA L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} -560 -620 0 1 {name=MA1PB L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} -640 -460 0 0 {name=MA1NA L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -600 -380 0 1 {name=MA1NB L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -640 -620 0 0 {name=MA1PA L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} -560 -620 0 1 {name=MA1PB L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} -640 -460 0 0 {name=MA1NA L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -600 -380 0 1 {name=MA1NB L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} -680 -540 0 0 {name=l26 lab=PH2}
 C {devices/lab_pin.sym} -520 -620 0 1 {name=l27 lab=D}
 C {devices/lab_pin.sym} -560 -380 0 1 {name=l28 lab=D}
 C {devices/lab_wire.sym} -620 -420 0 0 {name=l29 lab=STACK1}
-C {sky130_fd_pr/pfet3_01v8.sym} -440 -620 0 0 {name=MB1P L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} -440 -380 0 0 {name=MB1N L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -440 -620 0 0 {name=MB1P L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} -440 -380 0 0 {name=MB1N L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} -380 -500 0 1 {name=l30 lab=SEL1}
 C {devices/lab_wire.sym} -500 -560 0 0 {name=l31 lab=SEL1B}
-C {sky130_fd_pr/pfet3_01v8.sym} -200 -620 0 0 {name=MA0PA L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} -120 -620 0 1 {name=MA0PB L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} -200 -460 0 0 {name=MA0NA L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -160 -380 0 1 {name=MA0NB L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -200 -620 0 0 {name=MA0PA L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} -120 -620 0 1 {name=MA0PB L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} -200 -460 0 0 {name=MA0NA L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -160 -380 0 1 {name=MA0NB L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} -240 -540 0 0 {name=l32 lab=PH2}
 C {devices/lab_pin.sym} -80 -620 0 1 {name=l33 lab=DB}
 C {devices/lab_pin.sym} -120 -380 0 1 {name=l34 lab=DB}
 C {devices/lab_wire.sym} -180 -420 0 0 {name=l35 lab=STACK0}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -620 0 0 {name=MB0P L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 -380 0 0 {name=MB0N L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -620 0 0 {name=MB0P L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 -380 0 0 {name=MB0N L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} 60 -500 0 1 {name=l36 lab=SEL0}
 C {devices/lab_wire.sym} -60 -560 0 0 {name=l37 lab=SEL0B}
 C {sky130_fd_pr/pfet3_01v8.sym} 240 -620 0 0 {name=MCMP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {sky130_fd_pr/nfet3_01v8.sym} 240 -380 0 0 {name=MCMN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} 200 -500 0 0 {name=l38 lab=PH1B}
 C {devices/lab_pin.sym} 300 -500 0 1 {name=l39 lab=SELCM}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -620 0 0 {name=MCMBP L=0.15 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 -380 0 0 {name=MCMBN L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -620 0 0 {name=MCMBP L=0.15 W=16 nf=1 mult=1 ad="'16*0.29'" pd="'2*(16+0.29)'" as="'16*0.29'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -380 0 0 {name=MCMBN L=0.15 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {devices/lab_pin.sym} 360 -500 0 0 {name=l40 lab=PH1}
 C {devices/lab_pin.sym} 460 -500 0 1 {name=l41 lab=SELCMB}
 C {devices/capa.sym} -420 340 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
@@ -295,15 +295,19 @@ C {devices/capa.sym} 300 340 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="w
 C {devices/lab_pin.sym} 300 290 1 0 {name=l48 lab=SELCM}
 C {devices/capa.sym} 420 340 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 420 290 1 0 {name=l49 lab=SELCMB}
-T {MS3PN lvt 1/0.15, MS3PP lvt 2/0.35.
+T {MS3PN lvt 2/0.15, MS3PP lvt 4/0.35.
 S3 is in series with R2, and near 1.3 V
-the PMOS carries the current.} -1290 -190 0 0 0.2 0.2 {}
-T {C2AP 5 x 30/28, C2BP 25.5/25.5. C2 near 9.8 pF
-for a2 near 0.01, k2 = C2B/C2 near 0.13} -1130 -120 0 0 0.2 0.2 {}
-T {MSR1P, MSR0P 4/0.15 and 8/0.15 settle
-C2B through the 1 kOhm reference source.
-MSCMP lvt 40/0.15 and 40/0.35 leave under
-0.1 mV of residue at PH1D at ss.} -1060 330 0 0 0.2 0.2 {}
+the PMOS carries the current. Twice the
+width for R2 halved, so alpha2 holds.} -1290 -190 0 0 0.2 0.2 {}
+T {C2AP 10 x 30/28, C2BP 2 x 25.5/25.5. C2 near 19.6 pF
+against R2 of 0.5 MOhm for a2 near 0.01, k2 = C2B/C2 near 0.13} -1130 -120 0 0 0.2 0.2 {}
+T {MSR1P, MSR0P 8/0.15 and 16/0.15 settle
+C2B of two units through the 1 kOhm
+reference source. MSCMP lvt 40/0.15 and
+80/0.35 leave about 0.02 mV of residue at
+PH1D at ss. At 0.9 V and -40 C the PMOS
+carries most of the current, so only it
+grew for C2B of two units.} -1060 330 0 0 0.2 0.2 {}
 T {The N side copies the P side, with
 VREFP and VREFN swapped on MSR1N
 and MSR0N.} 700 330 0 0 0.2 0.2 {}
