@@ -12,17 +12,17 @@ proc draw_g2 {} {
     set tail [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w 3.2 l 6 nf 1 m 1 guard 0 topc 0 botc 1]
     set strips [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        l 15 nx 20 guard 0]
+        l 7.5 nx 20 guard 0]
     draw::fresh g2
 
     # Metal1 runs vertically and metal2 carries the horizontal tracks.
-    set width 82.4
+    set width 135.6
     set xc [expr {$width / 2.0}]
 
     # SUPPLY STRAPS
     # VBN leaves through the bottom edge below the VSS strap, on a metal3 bridge over it.
     g2::rect metal2 0 0.8 $width 2.8
-    g2::rect metal2 0 40.8 $width 42.8
+    g2::rect metal2 0 33.3 $width 35.3
 
     # GUARD RING
     # Taps along the bottom (under the VSS strap), both sides, and a bar between the pair and
@@ -37,16 +37,29 @@ proc draw_g2 {} {
     g2::rect via1 0.33 1.67 [expr {$width - 0.33}] 1.93
 
     # TAIL
-    # Source column jogs left of the bottom gate strip and drops to the ring.
+    # Two copies of the bias unit side by side, drains in the middle up to the TAIL track.
+    # Each source column jogs outward past the bottom gate strip and drops to the ring.
     set ytail 5.845
-    g2::place $tail $xc $ytail MTAIL
-    g2::rect metal1 [expr {$xc - 3.7}] 4.4 [expr {$xc - 3.03}] 5.0
-    g2::rect metal1 [expr {$xc - 3.7}] 2.0 [expr {$xc - 3.4}] 5.0
-    g2::rect metal1 [expr {$xc + 3.03}] 7.5 [expr {$xc + 3.33}] 8.8
-    g2::via1 [expr {$xc + 3.18}] 8.55
+    set xt(1) [expr {$xc - 4.6}]
+    set xt(2) [expr {$xc + 4.6}]
+    g2::place $tail $xt(1) $ytail MTAIL1
+    g2::place $tail $xt(2) $ytail MTAIL2
+    foreach k {1 2} side {-1 1} {
+        set inner [expr {$xt($k) + $side * 3.03}]
+        set drop [expr {$xt($k) + $side * 3.4}]
+        set outer [expr {$xt($k) + $side * 3.7}]
+        g2::rect metal1 [expr {min($inner, $outer)}] 4.4 [expr {max($inner, $outer)}] 5.0
+        g2::rect metal1 [expr {min($drop, $outer)}] 2.0 [expr {max($drop, $outer)}] 5.0
+        set xd [expr {$xt($k) - $side * 3.18}]
+        g2::rect metal1 [expr {$xd - 0.15}] 7.5 [expr {$xd + 0.15}] 8.8
+        g2::via1 $xd 8.55
+    }
 
     # VBN
-    g2::rect metal1 [expr {$xc - 0.25}] 3.1 [expr {$xc + 0.25}] 4.24
+    foreach k {1 2} {
+        g2::rect metal1 [expr {$xt($k) - 0.25}] 3.1 [expr {$xt($k) + 0.25}] 4.24
+    }
+    g2::rect metal1 [expr {$xt(1) - 0.25}] 3.1 [expr {$xt(2) + 0.25}] 3.6
     g2::via1 $xc 3.35
     g2::via2 $xc 3.35
     g2::rect metal3 [expr {$xc - 0.3}] 0 [expr {$xc + 0.3}] 3.65
@@ -54,62 +67,70 @@ proc draw_g2 {} {
     g2::rect metal2 [expr {$xc - 0.3}] 0 [expr {$xc + 0.3}] 0.6
 
     # INPUT PAIR
-    # Dummy, MINP, MINN, MINN, MINP, dummy. The right half is the mirror of the left, so the
-    # outer columns of the active devices carry TAIL and the inner ones the outputs.
+    # Dummy, two groups of MINP, MINN, MINN, MINP, dummy. Each group is mirrored about its own
+    # centre, so the outer columns of its active devices carry TAIL and the inner ones the outputs.
     set pitch 13.3
     set ypair 10.555
-    set names {DUMMY_L MINP_1 MINN_1 MINN_2 MINP_2 DUMMY_R}
-    for {set k 0} {$k < 6} {incr k} {
-        set x($k) [expr {$xc + ($k - 2.5) * $pitch}]
+    set names {DUMMY_L MINP_1 MINN_1 MINN_2 MINP_2 MINP_3 MINN_3 MINN_4 MINP_4 DUMMY_R}
+    for {set k 0} {$k < 10} {incr k} {
+        set x($k) [expr {$xc + ($k - 4.5) * $pitch}]
         g2::place $half $x($k) $ypair [lindex $names $k]
     }
-    foreach k {0 5} {
+    foreach k {0 9} {
         g2::rect metal1 [expr {$x($k) - 6.26}] 9.6 [expr {$x($k) + 6.26}] 12.9
         g2::rect viali [expr {$x($k) - 6.0}] 12.515 [expr {$x($k) + 6.0}] 12.685
     }
 
-    # sources down to the TAIL track
-    foreach xs [list [expr {$x(1) - 6.145}] [expr {$x(2) - 6.145}] [expr {$x(3) + 6.145}] [expr {$x(4) + 6.145}]] {
-        g2::rect metal1 [expr {$xs - 0.115}] 8.55 [expr {$xs + 0.115}] 9.6
-        g2::via1 $xs 8.55
-    }
-    g2::rect metal2 [expr {$x(1) - 6.4}] 8.3 [expr {$x(4) + 6.4}] 8.8
+    foreach group {0 4} {
+        set a [expr {$group + 1}]
+        set b [expr {$group + 2}]
+        set c [expr {$group + 3}]
+        set d [expr {$group + 4}]
 
-    # drains up, jogged clear of the gate strips; the two MINN drains share one column
-    set outn_left [expr {$x(1) + 6.71}]
-    set outn_right [expr {$x(4) - 6.71}]
-    g2::rect metal1 [expr {$x(1) + 6.03}] 9.6 [expr {$outn_left + 0.15}] 10.4
-    g2::rect metal1 [expr {$outn_right - 0.15}] 9.6 [expr {$x(4) - 6.03}] 10.4
-    g2::rect metal1 [expr {$x(2) + 6.03}] 9.6 [expr {$x(3) - 6.03}] 10.4
-    foreach xd [list $outn_left $outn_right] {
-        g2::rect metal1 [expr {$xd - 0.15}] 10.4 [expr {$xd + 0.15}] 16.65
-        g2::via1 $xd 16.65
-    }
-    g2::rect metal1 [expr {$xc - 0.15}] 10.4 [expr {$xc + 0.15}] 15.65
-    g2::via1 $xc 15.65
+        # sources down to the TAIL track
+        foreach xs [list [expr {$x($a) - 6.145}] [expr {$x($b) - 6.145}] [expr {$x($c) + 6.145}] [expr {$x($d) + 6.145}]] {
+            g2::rect metal1 [expr {$xs - 0.115}] 8.55 [expr {$xs + 0.115}] 9.6
+            g2::via1 $xs 8.55
+        }
 
-    # gates up to the input tracks
-    foreach k {1 2 3 4} y {13.65 14.65 14.65 13.65} {
-        g2::rect metal1 [expr {$x($k) - 0.15}] 11.36 [expr {$x($k) + 0.15}] $y
-        g2::via1 $x($k) $y
+        # drains up, jogged clear of the gate strips; the two MINN drains share one column
+        set outn_left($group) [expr {$x($a) + 6.71}]
+        set outn_right($group) [expr {$x($d) - 6.71}]
+        set outp($group) [expr {($x($b) + $x($c)) / 2.0}]
+        g2::rect metal1 [expr {$x($a) + 6.03}] 9.6 [expr {$outn_left($group) + 0.15}] 10.4
+        g2::rect metal1 [expr {$outn_right($group) - 0.15}] 9.6 [expr {$x($d) - 6.03}] 10.4
+        g2::rect metal1 [expr {$x($b) + 6.03}] 9.6 [expr {$x($c) - 6.03}] 10.4
+        foreach xd [list $outn_left($group) $outn_right($group)] {
+            g2::rect metal1 [expr {$xd - 0.15}] 10.4 [expr {$xd + 0.15}] 16.65
+            g2::via1 $xd 16.65
+        }
+        g2::rect metal1 [expr {$outp($group) - 0.15}] 10.4 [expr {$outp($group) + 0.15}] 15.65
+        g2::via1 $outp($group) 15.65
+
+        # gates up to the input tracks
+        foreach k [list $a $b $c $d] y {13.65 14.65 14.65 13.65} {
+            g2::rect metal1 [expr {$x($k) - 0.15}] 11.36 [expr {$x($k) + 0.15}] $y
+            g2::via1 $x($k) $y
+        }
     }
+    g2::rect metal2 [expr {$x(1) - 6.4}] 8.3 [expr {$x(8) + 6.4}] 8.8
 
     # TRACKS
-    g2::rect metal2 0 13.4 [expr {$x(4) + 0.25}] 13.9
-    g2::rect metal2 0 14.4 [expr {$x(3) + 0.25}] 14.9
-    g2::rect metal2 [expr {$xc - 0.25}] 15.4 $width 15.9
-    g2::rect metal2 [expr {$outn_left - 0.25}] 16.4 $width 16.9
+    g2::rect metal2 0 13.4 [expr {$x(8) + 0.25}] 13.9
+    g2::rect metal2 0 14.4 [expr {$x(7) + 0.25}] 14.9
+    g2::rect metal2 [expr {$outp(0) - 0.25}] 15.4 $width 15.9
+    g2::rect metal2 [expr {$outn_left(0) - 0.25}] 16.4 $width 16.9
 
     # LOAD STRIPS
-    # Twenty strips of 15 um: dummy, then R2P and R2N alternating, dummy. Each load is nine
+    # Twenty strips of 7.5 um: dummy, then R2P and R2N alternating, dummy. Each load is nine
     # strips in series, R2P from strip 1 (VDD, top) to strip 17 (OUTP, bottom), R2N from
     # strip 18 (VDD, top) to strip 2 (OUTN, bottom). R2P links are metal1 bars, R2N links metal2.
-    set yres 28.8
+    set yres 25.05
     g2::place $strips $xc $yres R2
     for {set i 0} {$i < 20} {incr i} {
         set s($i) [expr {$xc + ($i - 9.5) * 0.83}]
     }
-    set top_head 37.3
+    set top_head 29.8
     set bottom_head 20.3
     foreach i {1 3 5 7 9 11 13 15 17} { lappend p_strips $i }
     foreach i {18 16 14 12 10 8 6 4 2} { lappend n_strips $i }
@@ -123,7 +144,7 @@ proc draw_g2 {} {
                     if {$bottom} {
                         g2::rect metal1 [expr {$s($i) - 0.15}] 18.47 [expr {$s($i) + 0.15}] 19.4
                     } else {
-                        g2::rect metal1 [expr {$s($i) - 0.15}] 38.2 [expr {$s($i) + 0.15}] 39.13
+                        g2::rect metal1 [expr {$s($i) - 0.15}] 30.7 [expr {$s($i) + 0.15}] 31.63
                     }
                 } else {
                     set yv [expr {$bottom ? $bottom_head : $top_head}]
@@ -131,16 +152,16 @@ proc draw_g2 {} {
                     if {$bottom} {
                         g2::rect metal2 [expr {$s($i) - 0.15}] 17.57 [expr {$s($i) + 0.15}] $yv
                     } else {
-                        g2::rect metal2 [expr {$s($i) - 0.15}] $yv [expr {$s($i) + 0.15}] 40.03
+                        g2::rect metal2 [expr {$s($i) - 0.15}] $yv [expr {$s($i) + 0.15}] 32.53
                     }
                 }
             }
             set x1 [expr {$s($a) < $s($b) ? $s($a) : $s($b)}]
             set x2 [expr {$s($a) < $s($b) ? $s($b) : $s($a)}]
             if {$layer eq "metal1"} {
-                set y1 [expr {$bottom ? 18.47 : 38.73}]
+                set y1 [expr {$bottom ? 18.47 : 31.23}]
             } else {
-                set y1 [expr {$bottom ? 17.57 : 39.63}]
+                set y1 [expr {$bottom ? 17.57 : 32.13}]
             }
             g2::rect $layer [expr {$x1 - 0.15}] $y1 [expr {$x2 + 0.15}] [expr {$y1 + 0.4}]
         }
@@ -148,8 +169,8 @@ proc draw_g2 {} {
 
     # load ends
     foreach i {1 18} {
-        g2::rect metal1 [expr {$s($i) - 0.15}] 38.2 [expr {$s($i) + 0.15}] 41.3
-        g2::via1 $s($i) 41.3
+        g2::rect metal1 [expr {$s($i) - 0.15}] 30.7 [expr {$s($i) + 0.15}] 33.8
+        g2::via1 $s($i) 33.8
     }
     g2::rect metal1 [expr {$s(17) - 0.15}] 15.65 [expr {$s(17) + 0.15}] 19.4
     g2::via1 $s(17) 15.65
@@ -158,7 +179,7 @@ proc draw_g2 {} {
 
     # dummy strips: both heads and the body tied together, then down to the tap bar
     foreach i {0 19} out {-1 1} {
-        g2::rect metal1 [expr {$s($i) - 0.125}] 19.25 [expr {$s($i) + 0.125}] 38.35
+        g2::rect metal1 [expr {$s($i) - 0.125}] 19.25 [expr {$s($i) + 0.125}] 30.85
         set xo [expr {$s($i) + $out * 1.0}]
         g2::rect metal1 [expr {min($xo, $s($i)) - 0.15}] 19.25 [expr {max($xo, $s($i)) + 0.15}] 19.65
         g2::rect metal1 [expr {$xo - 0.15}] 12.3 [expr {$xo + 0.15}] 19.65
@@ -171,7 +192,7 @@ proc draw_g2 {} {
     g2::label OUTP metal2 [expr {$width - 0.6}] 15.4 $width 15.9 3
     g2::label OUTN metal2 [expr {$width - 0.6}] 16.4 $width 16.9 4
     g2::label VBN metal2 [expr {$xc - 0.3}] 0 [expr {$xc + 0.3}] 0.6 5
-    g2::label VDD metal2 0 40.8 $width 42.8 6
+    g2::label VDD metal2 0 33.3 $width 35.3 6
     g2::label VSS metal2 0 0.8 $width 2.8 7
     g2::label TAIL metal2 [expr {$x(1) - 6.4}] 8.3 [expr {$x(1) - 5.9}] 8.8
 }
