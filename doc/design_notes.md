@@ -184,3 +184,18 @@ An earlier CI run gave 165.1 CPU-minutes while other simulations ran on the same
 ## Fault patch after the comparator redraw
 
 Redrawing the comparator moved the lines around its input pair, so tests/faults/comparator_pair_narrow.patch no longer applied. The patch was written again against the new drawing with the same change (M2 and M3 at W 1, L 0.5), and the netlist of the patched copy carries W = 1 for both.
+
+## G2 and int2 scaled for half of G2's noise power
+
+G2 now runs at twice the tail current (MTAIL1 and MTAIL2, two copies of the bias unit MN1) with R2 halved (L = 67.5 µm a side) and the pair twice as wide (6.4/12 µm, drawn as two common-centroid groups of four 1.6 µm halves between dummies). gm·R2 and the output common mode are unchanged, and the bias is unchanged. int2 has C2a of ten units and C2b of two, so k2 keeps its unit ratio. The figures below are from `make bench-int2_step` on the schematics at commit 07d823f, against commit 66df4d0 for the old design.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| α2, before and after | 0.01024, 0.00976 | 0.00910, 0.00867 | 0.01159, 0.01106 |
+| k2, before and after | 0.1334, 0.1328 | 0.1311, 0.1286 | 0.1337, 0.1334 |
+| C2b residue at firing, after | 0.007 µV | 8.3 µV | 0.06 µV |
+
+- The first cut doubled the capacitors and halved R2 alone, and the C2b residue at firing came out at 0.31 mV at ss, against 0.1 mV. The VCM switches see twice the charge with the same on-resistance. Widening only their NMOS (80/0.15) made it worse (1.3 mV), because at 0.9 V and −40 C the low-threshold PMOS carries most of the current. The PMOS is now 80/0.35 with its driver at 16/4, which leaves 8.3 µV in int2_step and 0.019 mV at PH1D in int2_comparator at ss. A 60/0.35 PMOS gave 0.051 and 0.078 mV, too close to the limit for the second bench.
+- With the reference switches unchanged, k2 at ss fell from 0.131 to 0.124, because C2b now settles through the 1 kΩ source and the switches twice as slowly while its top plate hangs on half the resistance. The reference switches and their gates are twice as wide, which gives 0.129.
+- α2 is 4.6 to 4.8 % lower at every corner. About 9 fF at int2's input (its wire load and S3's junctions) charges to G2's output level while S3 is open and is shared with C2 when S3 closes, which acts as a conductance beside R2. Its share of α2 halves when C2 doubles. S3 is twice as wide for R2 halved, which recovered 1.3 % of it. The extracted G2 output nodes carry twice the wiring capacitance of the old drawing (16.9 and 19.1 fF against 7.7 and 10.2 fF), so the same share in the loop should hold better than on the step bench, but the loop fit has not been rerun.
+- int2's supply power in int2_step at tt rose from 3.87 µW to 6.12 µW, from the wider switches and gates, and the G2 tail current from 0.81 µA to 1.63 µA (`make bench-g2_bare CORNER=tt`). With C2b's reference charge doubled as well, the modulator deck at tt and x = 0 gives 35.8 µW against 30.0 µW (`signoff sim signoff/penny_gauge.toml modulator --corner tt`, extracted core, commit 0e8c6b9). That is more than the 2 µW planned for this step. Rescaling the bias (R_B longer, four tail units) would take back about 1.5 µW.
