@@ -22,7 +22,7 @@ proc draw_g2 {} {
     # SUPPLY STRAPS
     # VBN leaves through the bottom edge below the VSS strap, on a metal3 bridge over it.
     g2::rect metal2 0 0.8 $width 2.8
-    g2::rect metal2 0 33.3 $width 35.3
+    g2::rect metal2 0 34.3 $width 36.3
 
     # GUARD RING
     # Taps along the bottom (under the VSS strap), both sides, and a bar between the pair and
@@ -101,11 +101,11 @@ proc draw_g2 {} {
         g2::rect metal1 [expr {$outn_right($group) - 0.15}] 9.6 [expr {$x($d) - 6.03}] 10.4
         g2::rect metal1 [expr {$x($b) + 6.03}] 9.6 [expr {$x($c) - 6.03}] 10.4
         foreach xd [list $outn_left($group) $outn_right($group)] {
-            g2::rect metal1 [expr {$xd - 0.15}] 10.4 [expr {$xd + 0.15}] 16.65
-            g2::via1 $xd 16.65
+            g2::rect metal1 [expr {$xd - 0.15}] 10.4 [expr {$xd + 0.15}] 17.65
+            g2::via1 $xd 17.65
         }
-        g2::rect metal1 [expr {$outp($group) - 0.15}] 10.4 [expr {$outp($group) + 0.15}] 15.65
-        g2::via1 $outp($group) 15.65
+        g2::rect metal1 [expr {$outp($group) - 0.15}] 10.4 [expr {$outp($group) + 0.15}] 16.65
+        g2::via1 $outp($group) 16.65
 
         # gates up to the input tracks
         foreach k [list $a $b $c $d] y {13.65 14.65 14.65 13.65} {
@@ -118,20 +118,30 @@ proc draw_g2 {} {
     # TRACKS
     g2::rect metal2 0 13.4 [expr {$x(8) + 0.25}] 13.9
     g2::rect metal2 0 14.4 [expr {$x(7) + 0.25}] 14.9
-    g2::rect metal2 [expr {$outp(0) - 0.25}] 15.4 $width 15.9
-    g2::rect metal2 [expr {$outn_left(0) - 0.25}] 16.4 $width 16.9
+    g2::rect metal2 [expr {$outp(0) - 0.25}] 16.4 $width 16.9
+    g2::rect metal2 [expr {$outn_left(0) - 0.25}] 17.4 $width 17.9
+
+    # SHIELD
+    # A VSS track between the inputs and the outputs, tied to the ring's top corners. OUTP would
+    # otherwise run beside INN for 60 um, a 4.7 fF coupling with no counterpart from OUTN to INP.
+    g2::rect metal2 0.18 15.4 [expr {$width - 0.18}] 15.9
+    foreach xs [list 0.43 [expr {$width - 0.43}]] {
+        g2::rect metal1 [expr {$xs - 0.15}] 12.3 [expr {$xs + 0.15}] 15.9
+        g2::rect viali [expr {$xs - 0.085}] 12.515 [expr {$xs + 0.085}] 12.685
+        g2::via1 $xs 15.65
+    }
 
     # LOAD STRIPS
     # Twenty strips of 7.5 um: dummy, then R2P and R2N alternating, dummy. Each load is nine
     # strips in series, R2P from strip 1 (VDD, top) to strip 17 (OUTP, bottom), R2N from
     # strip 18 (VDD, top) to strip 2 (OUTN, bottom). R2P links are metal1 bars, R2N links metal2.
-    set yres 25.05
+    set yres 26.05
     g2::place $strips $xc $yres R2
     for {set i 0} {$i < 20} {incr i} {
         set s($i) [expr {$xc + ($i - 9.5) * 0.83}]
     }
-    set top_head 29.8
-    set bottom_head 20.3
+    set top_head 30.8
+    set bottom_head 21.3
     foreach i {1 3 5 7 9 11 13 15 17} { lappend p_strips $i }
     foreach i {18 16 14 12 10 8 6 4 2} { lappend n_strips $i }
     foreach chain [list $p_strips $n_strips] layer {metal1 metal2} {
@@ -142,26 +152,26 @@ proc draw_g2 {} {
             foreach i [list $a $b] {
                 if {$layer eq "metal1"} {
                     if {$bottom} {
-                        g2::rect metal1 [expr {$s($i) - 0.15}] 18.47 [expr {$s($i) + 0.15}] 19.4
+                        g2::rect metal1 [expr {$s($i) - 0.15}] 19.47 [expr {$s($i) + 0.15}] 20.4
                     } else {
-                        g2::rect metal1 [expr {$s($i) - 0.15}] 30.7 [expr {$s($i) + 0.15}] 31.63
+                        g2::rect metal1 [expr {$s($i) - 0.15}] 31.7 [expr {$s($i) + 0.15}] 32.63
                     }
                 } else {
                     set yv [expr {$bottom ? $bottom_head : $top_head}]
                     g2::via1 $s($i) $yv
                     if {$bottom} {
-                        g2::rect metal2 [expr {$s($i) - 0.15}] 17.57 [expr {$s($i) + 0.15}] $yv
+                        g2::rect metal2 [expr {$s($i) - 0.15}] 18.57 [expr {$s($i) + 0.15}] $yv
                     } else {
-                        g2::rect metal2 [expr {$s($i) - 0.15}] $yv [expr {$s($i) + 0.15}] 32.53
+                        g2::rect metal2 [expr {$s($i) - 0.15}] $yv [expr {$s($i) + 0.15}] 33.53
                     }
                 }
             }
             set x1 [expr {$s($a) < $s($b) ? $s($a) : $s($b)}]
             set x2 [expr {$s($a) < $s($b) ? $s($b) : $s($a)}]
             if {$layer eq "metal1"} {
-                set y1 [expr {$bottom ? 18.47 : 31.23}]
+                set y1 [expr {$bottom ? 19.47 : 32.23}]
             } else {
-                set y1 [expr {$bottom ? 17.57 : 32.13}]
+                set y1 [expr {$bottom ? 18.57 : 33.13}]
             }
             g2::rect $layer [expr {$x1 - 0.15}] $y1 [expr {$x2 + 0.15}] [expr {$y1 + 0.4}]
         }
@@ -169,30 +179,30 @@ proc draw_g2 {} {
 
     # load ends
     foreach i {1 18} {
-        g2::rect metal1 [expr {$s($i) - 0.15}] 30.7 [expr {$s($i) + 0.15}] 33.8
-        g2::via1 $s($i) 33.8
+        g2::rect metal1 [expr {$s($i) - 0.15}] 31.7 [expr {$s($i) + 0.15}] 34.8
+        g2::via1 $s($i) 34.8
     }
-    g2::rect metal1 [expr {$s(17) - 0.15}] 15.65 [expr {$s(17) + 0.15}] 19.4
-    g2::via1 $s(17) 15.65
+    g2::rect metal1 [expr {$s(17) - 0.15}] 16.65 [expr {$s(17) + 0.15}] 20.4
+    g2::via1 $s(17) 16.65
     g2::via1 $s(2) $bottom_head
-    g2::rect metal2 [expr {$s(2) - 0.15}] 16.65 [expr {$s(2) + 0.15}] $bottom_head
+    g2::rect metal2 [expr {$s(2) - 0.15}] 17.65 [expr {$s(2) + 0.15}] $bottom_head
 
     # dummy strips: both heads and the body tied together, then down to the tap bar
     foreach i {0 19} out {-1 1} {
-        g2::rect metal1 [expr {$s($i) - 0.125}] 19.25 [expr {$s($i) + 0.125}] 30.85
+        g2::rect metal1 [expr {$s($i) - 0.125}] 20.25 [expr {$s($i) + 0.125}] 31.85
         set xo [expr {$s($i) + $out * 1.0}]
-        g2::rect metal1 [expr {min($xo, $s($i)) - 0.15}] 19.25 [expr {max($xo, $s($i)) + 0.15}] 19.65
-        g2::rect metal1 [expr {$xo - 0.15}] 12.3 [expr {$xo + 0.15}] 19.65
+        g2::rect metal1 [expr {min($xo, $s($i)) - 0.15}] 20.25 [expr {max($xo, $s($i)) + 0.15}] 20.65
+        g2::rect metal1 [expr {$xo - 0.15}] 12.3 [expr {$xo + 0.15}] 20.65
         g2::rect viali [expr {$xo - 0.085}] 12.515 [expr {$xo + 0.085}] 12.685
     }
 
     # PORTS
     g2::label INP metal2 0 13.4 0.6 13.9 1
     g2::label INN metal2 0 14.4 0.6 14.9 2
-    g2::label OUTP metal2 [expr {$width - 0.6}] 15.4 $width 15.9 3
-    g2::label OUTN metal2 [expr {$width - 0.6}] 16.4 $width 16.9 4
+    g2::label OUTP metal2 [expr {$width - 0.6}] 16.4 $width 16.9 3
+    g2::label OUTN metal2 [expr {$width - 0.6}] 17.4 $width 17.9 4
     g2::label VBN metal2 [expr {$xc - 0.3}] 0 [expr {$xc + 0.3}] 0.6 5
-    g2::label VDD metal2 0 33.3 $width 35.3 6
+    g2::label VDD metal2 0 34.3 $width 36.3 6
     g2::label VSS metal2 0 0.8 $width 2.8 7
     g2::label TAIL metal2 [expr {$x(1) - 6.4}] 8.3 [expr {$x(1) - 5.9}] 8.8
 }
