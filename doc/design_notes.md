@@ -198,4 +198,24 @@ G2 now runs at twice the tail current (MTAIL1 and MTAIL2, two copies of the bias
 - The first cut doubled the capacitors and halved R2 alone, and the C2b residue at firing came out at 0.31 mV at ss, against 0.1 mV. The VCM switches see twice the charge with the same on-resistance. Widening only their NMOS (80/0.15) made it worse (1.3 mV), because at 0.9 V and −40 C the low-threshold PMOS carries most of the current. The PMOS is now 80/0.35 with its driver at 16/4, which leaves 8.3 µV in int2_step and 0.019 mV at PH1D in int2_comparator at ss. A 60/0.35 PMOS gave 0.051 and 0.078 mV, too close to the limit for the second bench.
 - With the reference switches unchanged, k2 at ss fell from 0.131 to 0.124, because C2b now settles through the 1 kΩ source and the switches twice as slowly while its top plate hangs on half the resistance. The reference switches and their gates are twice as wide, which gives 0.129.
 - α2 is 4.6 to 4.8 % lower at every corner. About 9 fF at int2's input (its wire load and S3's junctions) charges to G2's output level while S3 is open and is shared with C2 when S3 closes, which acts as a conductance beside R2. Its share of α2 halves when C2 doubles. S3 is twice as wide for R2 halved, which recovered 1.3 % of it. The extracted G2 output nodes carry twice the wiring capacitance of the old drawing (16.9 and 19.1 fF against 7.7 and 10.2 fF), so the same share in the loop should hold better than on the step bench, but the loop fit has not been rerun.
-- int2's supply power in int2_step at tt rose from 3.87 µW to 6.12 µW, from the wider switches and gates, and the G2 tail current from 0.81 µA to 1.63 µA (`make bench-g2_bare CORNER=tt`). With C2b's reference charge doubled as well, the modulator deck at tt and x = 0 gives 35.8 µW against 30.0 µW (`signoff sim signoff/penny_gauge.toml modulator --corner tt`, extracted core, commit 0e8c6b9). That is more than the 2 µW planned for this step. Rescaling the bias (R_B longer, four tail units) would take back about 1.5 µW.
+- int2's supply power in int2_step at tt rose from 3.87 µW to 6.12 µW, from the wider switches and gates, and the G2 tail current from 0.81 µA to 1.63 µA (`make bench-g2_bare CORNER=tt`). With C2b's reference charge doubled as well, the modulator deck at tt and x = 0 gives 35.8 µW against 30.0 µW (`signoff sim signoff/penny_gauge.toml modulator --corner tt`, extracted core, commit 0e8c6b9). That is more than the 2 µW planned for this step. Rescaling the bias (R_B longer, four tail units) would take back an estimated 1.5 µW, which was not tried.
+
+### Output tracks beside the inputs
+
+The first drawing of the wider G2 ran the OUTP track beside the INN track for 60 µm. The extraction gave 4.7 fF from OUTP to G2's negative gate against 1.1 fF from OUTN to the positive gate, and the model's fit at tt put int1's β1 at 0.9870 and k1 at 0.973, against 0.9918 and 0.987 for the old core. That coupling runs from each half's drain to its own gate, so it feeds G2's output swing back onto C1 through S2. A VSS track now lies between the input and output tracks, which leaves 0.9 and 1.1 fF, and the fit gives β1 = 0.9901 and k1 = 0.981.
+
+### Model with the new G2 and int2
+
+The model bench at tt (`MODEL_JOBS=2 signoff sim signoff/penny_gauge.toml model --corner tt`, extracted core, int1 unchanged) gives these fits before (commit 66df4d0) and after (commit 473129d).
+
+| Figure | Before | After |
+|---|---|---|
+| α1, β1, k1 | 0.00750, 0.99183, 0.987 | 0.00742, 0.99009, 0.981 |
+| α2, β2 | 0.01305, 0.98196 | 0.01254, 0.97519 |
+| k2 (share of the bit before) | 0.171 (0.038) | 0.139 (0.011) |
+| e2 estimate | 23.2 µV | 16.3 µV |
+| G2 only | 82.1 dB | 82.9 dB |
+| Comparator only | 78.7 dB | 73.8 dB |
+| Peak SNDR | 76.7 dB | 72.4 dB |
+
+G2's noise falls as planned, but both integrators leak more, and the comparator's share grows by 5 dB. `python3 -m penny_gauge.model noise` on the new tt parameters with β1, k1, k2 and int2's excess leak (1 − β2 − α2, 0.0050 before and 0.0123 now) set back to the old fit gives 76.1 dB, with G2 alone at 84.8 dB, so the loss comes from the fitted leaks and not from G2's noise. int1's part follows the G2 gate node, whose pair capacitance doubled while C1 did not, and should shrink once C1 is doubled. The extra leak of int2 has no mechanism yet. It moved from 0.0071 to 0.0123 when the shield added about 6 fF to VSS on the G2 outputs, which is far more than charge sharing on 19.6 pF explains, so the fit may be ill-conditioned there as well.
