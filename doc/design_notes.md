@@ -218,4 +218,16 @@ The model bench at tt (`MODEL_JOBS=2 signoff sim signoff/penny_gauge.toml model 
 | Comparator only | 78.7 dB | 73.8 dB |
 | Peak SNDR | 76.7 dB | 72.4 dB |
 
-G2's noise falls as planned, but both integrators leak more, and the comparator's share grows by 5 dB. `python3 -m penny_gauge.model noise` on the new tt parameters with β1, k1, k2 and int2's excess leak (1 − β2 − α2, 0.0050 before and 0.0123 now) set back to the old fit gives 76.1 dB, with G2 alone at 84.8 dB, so the loss comes from the fitted leaks and not from G2's noise. int1's part follows the G2 gate node, whose pair capacitance doubled while C1 did not, and should shrink once C1 is doubled. The extra leak of int2 has no mechanism yet. It moved from 0.0071 to 0.0123 when the shield added about 6 fF to VSS on the G2 outputs, which is far more than charge sharing on 19.6 pF explains, so the fit may be ill-conditioned there as well.
+G2's noise falls as planned, but both integrators leak more, and the comparator's share grows by 5 dB. `python3 -m penny_gauge.model noise` on the new tt parameters with β1, k1, k2 and int2's excess leak (1 − β2 − α2, 0.0050 before and 0.0123 now) set back to the old fit gives 76.1 dB, with G2 alone at 84.8 dB, so the loss comes from the fitted leaks and not from G2's noise. int1's part follows the G2 gate node, whose pair capacitance doubled while C1 did not, and should shrink once C1 is doubled. The extra leak of int2 has no mechanism yet. It moved from 0.0071 to 0.0123 when the shield added about 6 fF to VSS on the G2 outputs, which is far more than charge sharing on 19.6 pF explains.
+
+The same bench at ss and ff (commit 473129d) gives these figures, against 76.1 and 74.1 dB in the CI run of commit 8a08a2b.
+
+| Figure | ss | ff |
+|---|---|---|
+| α2, β2 | 0.00879, 0.99918 | 0.01614, 0.96988 |
+| k2 (share of the bit before) | 0.148 (0.007) | 0.137 (0.008) |
+| e2 estimate | 10.8 µV | 22.6 µV |
+| Comparator only | 85.3 dB | 72.4 dB |
+| Peak SNDR | 78.8 dB | 70.9 dB |
+
+At ff the peak falls below the 72 dB row. At ss β2 + α2 comes out above 1, which no passive integrator can do, so the single-input fit of int2 does not pin its leak, and the comparator's share follows that leak by several dB either way. The fit needs a better-conditioned form (the agreement bench's three inputs, or a longer run) before the G2 step can be judged on the SNDR.
