@@ -230,4 +230,4 @@ The same bench at ss and ff (commit 473129d) gives these figures, against 76.1 a
 | Comparator only | 85.3 dB | 72.4 dB |
 | Peak SNDR | 78.8 dB | 70.9 dB |
 
-At ff the peak falls below the 72 dB row. At ss β2 + α2 comes out above 1, which no passive integrator can do, so the single-input fit of int2 does not pin its leak, and the comparator's share follows that leak by several dB either way. The fit needs a better-conditioned form (the agreement bench's three inputs, or a longer run) before the G2 step can be judged on the SNDR.
+At ff the peak falls below the 72 dB row. The drawing without the shield (commit 59c86c5) gives 71.0 dB there, with β1 = 0.98646 and β2 = 0.97475, so the shield is not the cause, and the fit moves leak between the two integrators from one drawing to the next. At ss β2 + α2 comes out above 1, which no passive integrator can do, so the single-input fit of int2 does not pin its leak, and the comparator's share follows that leak by several dB either way. The fit needs a better-conditioned form (the agreement bench's three inputs, or a longer run) before the G2 step can be judged on the SNDR.
