@@ -1,6 +1,6 @@
 penny-gauge G2 transfer through the core for the model: wide DC sweep, noise of the R1 branch and of G2
 .include spice/core.spice
-.param r1_length=64.4 r2_length=135
+.param r1_length=64.4 r2_length=67.5
 * G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
 .param v2cm={vdd-0.405-0.561*(vdd-1.8)}
 * ngspice runs no .noise under KLU, so the sparse solver is selected.
@@ -37,12 +37,12 @@ Xcore VINP VINN VREFP VREFN VCM TM PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB D DB 
 Xint2 G2P G2N VREFP VREFN VCM PH1 PH1B PH2 PH2B PH2D PH2DB D DB V2P V2N VDD 0 int2
 
 * BARE POLY RESISTORS
-* R1 and R2 as drawn (135 um of res_xhigh_po_0p35 a side), each at its own bias point. The ac
+* R1 and R2 as drawn (64.4 um and 67.5 um of res_xhigh_po_0p35 a side), each at its own bias point. The ac
 * current sources give the small-signal resistance, which sets the thermal noise that the model adds.
 Xr1 cm_source r1_far 0 sky130_fd_pr__res_xhigh_po_0p35 l={r1_length}
 Ir1 0 r1_far dc 0 ac 1
 Xr2 VDD r2_far 0 sky130_fd_pr__res_xhigh_po_0p35 l={r2_length}
-Ir2 r2_far 0 dc {0.42/1e6} ac 1
+Ir2 r2_far 0 dc {0.42/0.5e6} ac 1
 
 * TEMPERATURE PROBE
 Btemp celsius 0 v={temper}

@@ -1,5 +1,5 @@
 penny-gauge comparator offset and poly resistance for the test-mode count, one mismatch sample
-.param r1_length=64.4 r2_length=135
+.param r1_length=64.4 r2_length=67.5
 * G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
 .param vicm={vdd-0.405-0.561*(vdd-1.8)}
 .param tclk={1/fclk}
@@ -62,7 +62,7 @@ rmark step_mark 0 1k
 Xr1 cm_source r1_far 0 sky130_fd_pr__res_xhigh_po_0p35 l={r1_length}
 Ir1 r1_far 0 dc 10n
 Xr2 VDD r2_far 0 sky130_fd_pr__res_xhigh_po_0p35 l={r2_length}
-Ir2 r2_far 0 dc {0.42/1e6}
+Ir2 r2_far 0 dc {0.42/0.5e6}
 
 .control
 set num_threads=1

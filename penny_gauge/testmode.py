@@ -28,9 +28,9 @@ CENTRE = 512
 # To first order the count at x = 0 depends on the offsets and G2 alone, so k1, k2, beta and V_L
 # are design values. alpha sets how fast the start state is forgotten, and follows the resistance.
 ALPHA1_DESIGN = 0.0075     # int1 fitted in the loop on the extracted core at tt
-ALPHA2_DESIGN = 0.010      # int2 step bench at tt
+ALPHA2_DESIGN = 0.0098     # int2 step bench at tt
 R1_DESIGN = 474.6e3        # bare 64.4 um res_xhigh_po_0p35 at tt, 27 C, no mismatch, near VCM
-R2_DESIGN = 994.8e3        # the same strip from VDD with G2's load current
+R2_DESIGN = 497.4e3        # bare 67.5 um from VDD with G2's load current
 K1_DESIGN = 1.0
 K2_DESIGN = 0.133
 V_LIMIT_DESIGN = 0.15
