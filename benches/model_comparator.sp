@@ -7,17 +7,16 @@ penny-gauge comparator input pair noise and integration time for the model
 .option sparse
 
 * INPUT PAIR ALONE
-* The comparator's XM1 to XM3 at their own sizes, with the tail gate at VDD as in evaluation and the
-* drains held near VDD, where they start each decision. The drain loads are noiseless, so the
-* output noise is the pair's and the tail's alone.
+* The comparator's own pair and tail, with the tail gate at VDD as in evaluation and the drains held
+* near VDD, where they start each decision. The drain loads are noiseless, so the output noise is
+* the pair's and the tail's alone. The subcircuit comparator_pair is written from the comparator's
+* netlist when the deck is composed (penny_gauge/pair.py), so the deck stops without it.
 Vpair_cm pair_cm 0 {vicm}
 Vpair_diff pair_inp pair_cm 0 ac 1
 Vpair_dd pair_vdd 0 {vdd}
 Rload_p pair_vdd pair_xp 2k noisy=0
 Rload_n pair_vdd pair_xn 2k noisy=0
-Xm2 pair_xp pair_inp pair_tail 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4'
-Xm3 pair_xn pair_cm pair_tail 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4'
-Xm1 pair_tail pair_vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)' nrd='0.29/1' nrs='0.29/1'
+Xpair pair_xp pair_xn pair_inp pair_cm pair_vdd 0 comparator_pair
 
 * WHOLE COMPARATOR, CLOCKED BY PHASEGEN
 vdd vdd 0 {vdd}

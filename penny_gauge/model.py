@@ -14,7 +14,7 @@ import time
 import numpy as np
 from scipy.optimize import curve_fit
 
-from penny_gauge import spectrum
+from penny_gauge import pair, spectrum
 from penny_gauge.measure import MeasureError, read_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -426,15 +426,24 @@ def fit_corner(folder, vr):
     return parameters, found
 
 
+def comparator_noise_deck(header, netlist):
+    """The pair noise deck, with the pair and tail copied from the comparator in `netlist`."""
+    lines = compose("benches/model_comparator.sp", header, netlist).splitlines()
+    cells = pathlib.Path(netlist).read_text()
+    text = "\n".join(lines[:-1] + pair.copy_lines(cells) + lines[-1:]) + "\n"
+    pair.check_copy(cells, text)
+    return text
+
+
 def bench(limit):
     folder, header, netlist = environment()
     corner = corner_params()
     decks = [("loop", "benches/model_loop.sp", [("xin", LOOP_X)]),
              ("g2", "benches/model_g2.sp", []),
-             ("comparator_noise", "benches/model_comparator.sp", []),
              ("comparator_offset", "benches/comparator_offset.sp", [])]
-    run_decks([(folder / name, compose(deck, header, netlist, overrides)) for name, deck, overrides in decks],
-              limit)
+    jobs = [(folder / name, compose(deck, header, netlist, overrides)) for name, deck, overrides in decks]
+    jobs.append((folder / "comparator_noise", comparator_noise_deck(header, netlist)))
+    run_decks(jobs, limit)
     parameters, found = fit_corner(folder, corner["vr"])
     parameters.fclk = corner["fclk"]
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=2) + "\n")

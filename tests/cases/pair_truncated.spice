@@ -1,0 +1,13 @@
+** comparator with its pair and tail under other names, one pair device drawn source first
+.subckt phasegen CLK PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB VDD VSS
+XA1 PH1D CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
+.subckt comparator INP INN PH1D PH1B D DB VDD VSS
+*.PININFO INP:I INN:I PH1D:I PH1B:I D:O DB:O VDD:B VSS:B
+XR1 xp PH1D VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)'
++ ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+XR2 xn PH1D VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)'
++ ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
+XB7 xp INP common VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad='20*0.29' as='20*0.29' pd='2*(20+0.29)'
++ ps='2*(20+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0 mult=1 m=1
+XB8 common INN xn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad='20*0.29' as='20*0.29' pd='2*(20+0.29)'
