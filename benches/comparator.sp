@@ -87,6 +87,7 @@ let kickback_diff_mv = (diff_max - diff_min)*1e3
 let w1 = 1*tp
 let w2 = 3*tp
 meas tran iddc avg i(vddc) from=$&w1 to=$&w2
+let supply_ua = -iddc*1e6
 let power_uw = -iddc*v(vdd)[0]*1e6
 
 let ok = 1
@@ -116,6 +117,7 @@ else
 end
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
+echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
 rusage
 .endc

@@ -17,7 +17,9 @@ N -480 400 -100 400 {}
 N -420 -200 -420 -110 {}
 N -420 -200 -260 -200 {}
 N -420 -50 -420 120 {}
-N -420 120 -300 120 {}
+N -420 120 -340 120 {}
+N -340 120 -300 120 {}
+N -340 105 -340 120 {}
 N -320 -80 -300 -80 {}
 N -300 120 -160 120 {}
 N -260 -200 -260 -110 {}
@@ -66,7 +68,9 @@ N 260 -200 420 -200 {}
 N 260 -50 260 -10 {}
 N 260 -10 560 -10 {}
 N 300 -80 320 -80 {}
-N 300 120 420 120 {}
+N 300 120 340 120 {}
+N 340 120 420 120 {}
+N 340 105 340 120 {}
 N 420 -200 420 -110 {}
 N 420 -200 720 -200 {}
 N 420 -50 420 120 {}
@@ -263,15 +267,15 @@ C {devices/opin.sym} 2960 60 0 0 {name=p5 lab=D}
 C {devices/opin.sym} 2960 160 0 0 {name=p6 lab=DB}
 C {devices/iopin.sym} -480 -200 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} -480 400 0 1 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -20 300 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} -180 180 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 300 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -180 180 0 0 {name=M2 L=0.5 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} -140 60 0 1 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} -140 -80 0 1 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8.sym} -280 -80 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8.sym} -440 -80 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {devices/lab_pin.sym} -320 -80 0 0 {name=l1 lab=PH1D}
 C {devices/lab_pin.sym} -480 -80 0 0 {name=l2 lab=PH1D}
-C {sky130_fd_pr/nfet3_01v8.sym} 180 180 0 1 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 180 180 0 1 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 140 60 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 140 -80 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8.sym} 280 -80 0 1 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
@@ -355,13 +359,18 @@ C {devices/capa.sym} 1420 190 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="
 C {devices/capa.sym} 1000 310 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/capa.sym} 2880 90 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/capa.sym} 2920 190 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -340 75 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 75 0 1 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -340 45 1 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 340 45 1 0 {name=l39 lab=VDD}
 T {M8-M11 0.42/0.15,
 reset in under 5 ns} -520 -390 0 0 0.2 0.2 {}
 T {M4-M7 1/0.15,
 latch gain at ss} -240 -390 0 0 0.2 0.2 {}
-T {M2, M3 4/0.5 for an offset sigma near 4 mV} -470 255 0 0 0.2 0.2 {}
-T {M1 1/0.15, slow integration
-for low noise} 30 290 0 0 0.2 0.2 {}
+T {M2, M3 20/0.5 near weak inversion
+for a high gm/I, offset sigma near 2 mV} -520 255 0 0 0.2 0.2 {}
+T {M1 1/0.5, about 1 ns
+of integration} 30 290 0 0 0.2 0.2 {}
 T {M12-M15 minimum size, so
 the latch sees the same
 load every cycle} 650 -390 0 0 0.2 0.2 {}
@@ -388,6 +397,11 @@ Wn 0.84, 50 fF
 in 0.3 ns} 2560 -390 0 0 0.2 0.2 {}
 T {LOCAL CLOCK} 1580 480 0 0 0.3 0.3 {}
 T {M24-M27 minimum size} 1960 640 0 0 0.2 0.2 {}
+T {C1, C2 MIM 7/7, 100 fF: the pair
+integrates longer on them for low noise.
+MIM is linear, so the integration gain
+does not move with the drain level, and
+it sits over the devices} -780 -330 0 0 0.2 0.2 {}
 T {Cw1 25 um route} -270 330 0 0 0.2 0.2 {}
 T {Cw2 25 um
 route} 1670 830 0 0 0.2 0.2 {}
