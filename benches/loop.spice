@@ -32,50 +32,73 @@ Vtm TM 0 0
 Cdout DOUT 0 50f
 
 * TIMESTEP OVER EACH COMPARATOR DECISION
-* These sources drive nothing in the IP. Their corners put a timepoint every 0.1 ns from 0.6 ns before
-* PH1D rises to 1.8 ns after, because with longer steps the implicit integration holds the StrongARM at
-* its metastable point and the decision no longer follows v2. The latch regenerates in 0.25 to 0.9 ns
-* after the edge, and the 0.6 ns lead covers the spread of the edge between clocks at a 5 ns maximum
-* step. At a corner's own supply and temperature the three windows coincide on that corner's edge. The
-* deck composer sets corner_conditions = 0 for any other supply, temperature or passive level, and the
-* windows then follow each other from 0.6 ns before the earliest edge of every process and temperature
-* at the run's supply (ff -40 C), 7.2 ns in all. That reaches 2.8 ns or more past the latest edge (ss 85 C),
-* which comes 3.1 to 3.8 ns after the earliest between 1.98 and 1.62 V.
+* These sources drive nothing in the IP. Their corners put a timepoint every 0.1 ns over the
+* StrongARM's regeneration, because with longer steps the implicit integration holds the latch at its
+* metastable point and the decision no longer follows v2. The pair integrates for 0.9 to 1.5 ns
+* after PH1D rises, and 10 uV is resolved 2.3 to 4.5 ns after the edge (ff to ss). The marks run from
+* 0.6 ns before the end of integration, which covers the spread of the edge between clocks at a 5 ns
+* maximum step, to 0.25 ns past the 10 uV decision: 0.3 to 2.7 ns after the edge at ff, 0.5 to 3.4 ns
+* at tt and 0.9 to 4.8 ns at ss. The first window is 2.4 ns, the second extends it by mark_extension,
+* and at a corner's own supply and temperature the third and fourth coincide with the first.
+* Three timepoints in the last nanosecond before the edge carry the v2 sample of the fit decks.
+* The deck composer sets corner_conditions = 0 for any other supply, temperature or passive level,
+* and the four windows then follow each other from the earliest edge of every process and
+* temperature at the run's supply (ff -40 C), 9.6 ns in all. That reaches 5.8 ns or more past the
+* latest edge (ss 85 C), which comes 3.1 to 3.8 ns after the earliest between 1.98 and 1.62 V.
 .param corner_conditions=1
 * PH1D edge after the CLK rise in the loop at 1.62, 1.8 and 1.98 V
 .param edge_corner={vdd < 1.8 ? 8.09n+(1.8-vdd)/0.18*(11.39n-8.09n) : 8.09n-(vdd-1.8)/0.18*(8.09n-6.52n)} $ ss -40 C, tt 27 C, ff 85 C
 .param edge_earliest={vdd < 1.8 ? 6.61n+(1.8-vdd)/0.18*(8.61n-6.61n) : 6.61n-(vdd-1.8)/0.18*(6.61n-5.25n)} $ ff -40 C
+* Start of the marks after the edge, and the second window's offset, at 1.62, 1.8 and 1.98 V
+.param mark_lead={vdd < 1.8 ? 0.5n+(1.8-vdd)/0.18*(0.9n-0.5n) : 0.5n-(vdd-1.8)/0.18*(0.5n-0.3n)}
+.param mark_extension={vdd < 1.8 ? 0.5n+(1.8-vdd)/0.18*(1.5n-0.5n) : 0.5n-(vdd-1.8)/0.18*0.5n}
 .param mark_window=2.4n
-.param mark_start={clk_delay + (corner_conditions ? edge_corner : edge_earliest) - 0.6n}
-.param mark_second={mark_start + (1-corner_conditions)*mark_window}
-.param mark_third={mark_start + 2*(1-corner_conditions)*mark_window}
+.param mark_edge={clk_delay + (corner_conditions ? edge_corner : edge_earliest)}
+.param mark_first={mark_edge + corner_conditions*mark_lead}
+.param mark_second={mark_first + (corner_conditions ? mark_extension : mark_window)}
+.param mark_third={mark_first + (1-corner_conditions)*2*mark_window}
+.param mark_fourth={mark_first + (1-corner_conditions)*3*mark_window}
 Vmark_first step_first 0 pwl(
-+ 0 0 {mark_start+0.0n} 0 {mark_start+0.1n} 1m {mark_start+0.2n} 0 {mark_start+0.3n} 1m
-+ {mark_start+0.4n} 0 {mark_start+0.5n} 1m {mark_start+0.6n} 0 {mark_start+0.7n} 1m {mark_start+0.8n} 0
-+ {mark_start+0.9n} 1m {mark_start+1.0n} 0 {mark_start+1.1n} 1m {mark_start+1.2n} 0 {mark_start+1.3n} 1m
-+ {mark_start+1.4n} 0 {mark_start+1.5n} 1m {mark_start+1.6n} 0 {mark_start+1.7n} 1m {mark_start+1.8n} 0
-+ {mark_start+1.9n} 1m {mark_start+2.0n} 0 {mark_start+2.1n} 1m {mark_start+2.2n} 0 {mark_start+2.3n} 1m
-+ {mark_start+2.4n} 0 {tclk} 0
++ 0 0 {mark_edge-0.8n} 1m {mark_edge-0.5n} 0 {mark_edge-0.2n} 1m
++ {mark_first+0.0n} 0 {mark_first+0.1n} 1m {mark_first+0.2n} 0 {mark_first+0.3n} 1m
++ {mark_first+0.4n} 0 {mark_first+0.5n} 1m {mark_first+0.6n} 0 {mark_first+0.7n} 1m
++ {mark_first+0.8n} 0 {mark_first+0.9n} 1m {mark_first+1.0n} 0 {mark_first+1.1n} 1m
++ {mark_first+1.2n} 0 {mark_first+1.3n} 1m {mark_first+1.4n} 0 {mark_first+1.5n} 1m
++ {mark_first+1.6n} 0 {mark_first+1.7n} 1m {mark_first+1.8n} 0 {mark_first+1.9n} 1m
++ {mark_first+2.0n} 0 {mark_first+2.1n} 1m {mark_first+2.2n} 0 {mark_first+2.3n} 1m
++ {mark_first+2.4n} 0 {tclk} 0
 + ) r=0
 Rmark_first step_first 0 1k
 Vmark_second step_second 0 pwl(
 + 0 0 {mark_second+0.0n} 0 {mark_second+0.1n} 1m {mark_second+0.2n} 0 {mark_second+0.3n} 1m
-+ {mark_second+0.4n} 0 {mark_second+0.5n} 1m {mark_second+0.6n} 0 {mark_second+0.7n} 1m {mark_second+0.8n} 0
-+ {mark_second+0.9n} 1m {mark_second+1.0n} 0 {mark_second+1.1n} 1m {mark_second+1.2n} 0 {mark_second+1.3n} 1m
-+ {mark_second+1.4n} 0 {mark_second+1.5n} 1m {mark_second+1.6n} 0 {mark_second+1.7n} 1m {mark_second+1.8n} 0
-+ {mark_second+1.9n} 1m {mark_second+2.0n} 0 {mark_second+2.1n} 1m {mark_second+2.2n} 0 {mark_second+2.3n} 1m
++ {mark_second+0.4n} 0 {mark_second+0.5n} 1m {mark_second+0.6n} 0 {mark_second+0.7n} 1m
++ {mark_second+0.8n} 0 {mark_second+0.9n} 1m {mark_second+1.0n} 0 {mark_second+1.1n} 1m
++ {mark_second+1.2n} 0 {mark_second+1.3n} 1m {mark_second+1.4n} 0 {mark_second+1.5n} 1m
++ {mark_second+1.6n} 0 {mark_second+1.7n} 1m {mark_second+1.8n} 0 {mark_second+1.9n} 1m
++ {mark_second+2.0n} 0 {mark_second+2.1n} 1m {mark_second+2.2n} 0 {mark_second+2.3n} 1m
 + {mark_second+2.4n} 0 {tclk} 0
 + ) r=0
 Rmark_second step_second 0 1k
 Vmark_third step_third 0 pwl(
 + 0 0 {mark_third+0.0n} 0 {mark_third+0.1n} 1m {mark_third+0.2n} 0 {mark_third+0.3n} 1m
-+ {mark_third+0.4n} 0 {mark_third+0.5n} 1m {mark_third+0.6n} 0 {mark_third+0.7n} 1m {mark_third+0.8n} 0
-+ {mark_third+0.9n} 1m {mark_third+1.0n} 0 {mark_third+1.1n} 1m {mark_third+1.2n} 0 {mark_third+1.3n} 1m
-+ {mark_third+1.4n} 0 {mark_third+1.5n} 1m {mark_third+1.6n} 0 {mark_third+1.7n} 1m {mark_third+1.8n} 0
-+ {mark_third+1.9n} 1m {mark_third+2.0n} 0 {mark_third+2.1n} 1m {mark_third+2.2n} 0 {mark_third+2.3n} 1m
++ {mark_third+0.4n} 0 {mark_third+0.5n} 1m {mark_third+0.6n} 0 {mark_third+0.7n} 1m
++ {mark_third+0.8n} 0 {mark_third+0.9n} 1m {mark_third+1.0n} 0 {mark_third+1.1n} 1m
++ {mark_third+1.2n} 0 {mark_third+1.3n} 1m {mark_third+1.4n} 0 {mark_third+1.5n} 1m
++ {mark_third+1.6n} 0 {mark_third+1.7n} 1m {mark_third+1.8n} 0 {mark_third+1.9n} 1m
++ {mark_third+2.0n} 0 {mark_third+2.1n} 1m {mark_third+2.2n} 0 {mark_third+2.3n} 1m
 + {mark_third+2.4n} 0 {tclk} 0
 + ) r=0
 Rmark_third step_third 0 1k
+Vmark_fourth step_fourth 0 pwl(
++ 0 0 {mark_fourth+0.0n} 0 {mark_fourth+0.1n} 1m {mark_fourth+0.2n} 0 {mark_fourth+0.3n} 1m
++ {mark_fourth+0.4n} 0 {mark_fourth+0.5n} 1m {mark_fourth+0.6n} 0 {mark_fourth+0.7n} 1m
++ {mark_fourth+0.8n} 0 {mark_fourth+0.9n} 1m {mark_fourth+1.0n} 0 {mark_fourth+1.1n} 1m
++ {mark_fourth+1.2n} 0 {mark_fourth+1.3n} 1m {mark_fourth+1.4n} 0 {mark_fourth+1.5n} 1m
++ {mark_fourth+1.6n} 0 {mark_fourth+1.7n} 1m {mark_fourth+1.8n} 0 {mark_fourth+1.9n} 1m
++ {mark_fourth+2.0n} 0 {mark_fourth+2.1n} 1m {mark_fourth+2.2n} 0 {mark_fourth+2.3n} 1m
++ {mark_fourth+2.4n} 0 {tclk} 0
++ ) r=0
+Rmark_fourth step_fourth 0 1k
 
 * WHOLE MODULATOR
 * The decks include the instances of spice/penny_gauge.spice at their own top level (the Makefile
