@@ -184,3 +184,48 @@ An earlier CI run gave 165.1 CPU-minutes while other simulations ran on the same
 ## Fault patch after the comparator redraw
 
 Redrawing the comparator moved the lines around its input pair, so tests/faults/comparator_pair_narrow.patch no longer applied. The patch was written again against the new drawing with the same change (M2 and M3 at W 1, L 0.5), and the netlist of the patched copy carries W = 1 for both.
+
+## Comparator noise from a short integration
+
+The model's estimate of the comparator's input noise was 0.82, 0.52 and 1.19 mV rms at tt, ss and ff, against the 0.3 mV that an 80 dB peak needs. The StrongARM's pair (4/0.5 µm) ran in strong inversion on a 1/0.15 µm tail and discharged its drains, which carried little more than their own junctions, in 0.09 to 0.31 ns.
+
+- Cause: the sampled variance goes as (I/gm)/(C_drain·ΔV), and both terms were poor: a low gm/I and a few fF on each drain.
+- Fix: the pair is 20/0.5 µm, near weak inversion, the tail 1/0.5 µm, and each pair drain carries a 7 × 7 µm MIM capacitor (about 100 fF) to VDD. MIM was chosen over MOS capacitors because it is linear, so the integration gain does not move as the drains fall, and it sits over the devices. The drains start each decision at VDD, so the capacitors start from zero volts. The latch, SR latch and DFF are unchanged.
+- The noise copy in benches/model_comparator.sp was a hand copy of the old pair and tail. It is now written from the comparator's own netlist when the model bench composes the deck (penny_gauge/pair.py finds the devices by connectivity: gates on INP and INN, and a tail gated by PH1D between the pair's common source and VSS), and the bench fails when the pair's sides differ or the copy differs from the comparator. For a block bench, `python3 -m penny_gauge.pair build/schematic/comparator.spice -o build/schematic/comparator_pair.spice` writes the copy, and `make bench-model_comparator CORNER=tt BENCH_ARGS="--netlist build/schematic/comparator_pair.spice"` runs it.
+- The offset deck's bisection ran each trial with 50 ps marks over 3 ns and stopped 6 ns after the edge. A decision a few µV from the offset now takes about 5 ns at ss, so every trial runs at a 50 ps maximum step to 10 ns after the edge.
+
+Results on the schematic, commit b1ad000:
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Pair input density | 7.39e-17 V²/Hz | 5.51e-17 V²/Hz | 9.07e-17 V²/Hz | `make bench-model_comparator` with the copy |
+| Integration time | 1.12 ns | 1.51 ns | 0.89 ns | the same |
+| Noise estimate, sqrt(S/(2T)) | 0.18 mV | 0.14 mV | 0.23 mV | the same |
+| 0.5 mV resolved, positive and negative | 2.63, 2.55 ns | 3.67, 3.54 ns | | `make bench-comparator` |
+| 10 µV resolved, positive and negative | 3.14, 3.06 ns | 4.49, 4.36 ns | 2.28, 2.23 ns | `make bench-comparator BENCH_ARGS="--param vin_mv=0.01"` |
+| Comparator power (supply current) | 6.99 µW (3.9 µA) | 5.97 µW | 8.17 µW | `make bench-comparator` |
+| Offset σ, 20 seeds | 2.53 mV | 2.28 mV | 2.79 mV | `signoff sim signoff/penny_gauge.toml comparator_offset --samples 20 -j 2` |
+
+The comparator's power at tt was 1.52 µW before, so the drain charge costs 5.5 µW there. The common-mode kickback on the inputs grew from 2.4 to 11.6 mV at tt with the wider pair, and the differential part is 0.24 mV. With the pair narrowed to 1 µm (tests/faults/comparator_pair_narrow.patch) the offset σ is 12.1 mV at tt, so the row still catches that slip.
+
+## Timestep marks for the slower comparator
+
+The marks of the whole-modulator decks ran from 0.6 ns before each corner's PH1D edge to 1.8 ns after it, because the old latch regenerated in 0.25 to 0.9 ns. The quieter comparator integrates for 0.9 to 1.5 ns and resolves 10 µV 2.3 to 4.5 ns after the edge (ff to ss), so regeneration fell past the end of the marks.
+
+- Fix: the marks now start 0.6 ns before the end of integration and end 0.25 ns after the 10 µV decision, at 0.1 ns spacing: 0.3 to 2.7 ns after the edge at ff, 0.5 to 3.4 ns at tt and 0.9 to 4.8 ns at ss. A second window extends the first per corner, and at a corner's own conditions its points fall on the first's. Away from the locked corners the four windows follow each other from the earliest edge, 9.6 ns in all.
+- The first form left no timepoint in the last nanosecond before the edge, where the fit decks average v2, and every v2 sample failed with "out of interval". Three timepoints now sit there.
+- Check against a 50 ps maximum step, by hand on the sign-off's own modulator deck (`signoff sim signoff/penny_gauge.toml modulator --corner tt --at xin=0.4`, commit b1ad000) cut to 64 clocks, moved to ss (x = 0) and ff (x = −0.4), with per-clock v2 samples and the marks of commit 0c50875. The 50 ps runs used the default chgtol.
+
+| Figure | tt, x = 0.4 | ss, x = 0 | ff, x = −0.4 |
+|---|---|---|---|
+| Decisions against the sign of their own v2, marks | 0 of 64 | 0 of 64 | 0 of 64 |
+| Smallest v2 decided, marks | 53 µV | 1.1 µV | 16 µV |
+| Decisions against their own v2, 50 ps | 0 | 1, at v2 = 3.4 µV | 0 |
+| Clocks until the bitstreams part | 21 | 50 | 19 |
+| v2 at the parting clock, marks and 50 ps | 53 and −28 µV | −11 and 118 µV | 73 and −119 µV |
+| Largest v2 difference before parting | 73 µV | 140 µV | 183 µV |
+| PH1D edge later than in the 50 ps run | 0.16 to 0.22 ns | 0.13 to 0.20 ns | 0.24 to 0.27 ns |
+| CPU, marks | 158 s | 195 s | 158 s |
+| CPU, 50 ps | 1,687 s | 1,679 s | 1,750 s |
+
+Every parting came at a clock where the two runs' v2 had different signs, so it is the accuracy of v2 at the default reltol, as under Timestep marks per corner, and not the latch. The same 64-clock deck at tt with the old comparator and the old marks took 149 s of CPU, against 158 s now (both on the shared machine, so only the ratio counts), and gave 29.9 µW against 35.0 µW for the whole modulator. The 6 % more CPU at tt comes partly from the slower circuit and partly from 29 marks a clock instead of 25; ss takes 39.
