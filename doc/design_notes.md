@@ -228,4 +228,4 @@ The marks of the whole-modulator decks ran from 0.6 ns before each corner's PH1D
 | CPU, marks | 158 s | 195 s | 158 s |
 | CPU, 50 ps | 1,687 s | 1,679 s | 1,750 s |
 
-Every parting came at a clock where the two runs' v2 had different signs, so it is the accuracy of v2 at the default reltol, as under Timestep marks per corner, and not the latch. The same 64-clock deck at tt with the old comparator and the old marks took 149 s of CPU, against 158 s now (both on the shared machine, so only the ratio counts), and gave 29.9 µW against 35.0 µW for the whole modulator. The 6 % more CPU at tt comes partly from the slower circuit and partly from 29 marks a clock instead of 25; ss takes 39.
+Every parting came at a clock where the two runs' v2 had different signs, so it is the accuracy of v2 at the default reltol, as under Timestep marks per corner, and not the latch. The same 64-clock deck at tt with the old comparator and the old marks took 149 s of CPU, against 158 s now (both on the shared machine, so only the ratio counts), and gave 29.9 µW against 35.0 µW for the whole modulator. The 6 % more CPU at tt comes partly from the slower circuit and partly from 33 timepoints a clock from the marks instead of 25 (43 at ss, 28 at ff).
