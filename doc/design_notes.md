@@ -206,7 +206,7 @@ Results on the schematic, commit b1ad000:
 | Comparator power (supply current) | 6.99 µW (3.9 µA) | 5.97 µW | 8.17 µW | `make bench-comparator` |
 | Offset σ, 20 seeds | 2.53 mV | 2.28 mV | 2.79 mV | `signoff sim signoff/penny_gauge.toml comparator_offset --samples 20 -j 2` |
 
-The comparator's power at tt was 1.52 µW before, so the drain charge costs 5.5 µW there. The common-mode kickback on the inputs grew from 2.4 to 11.6 mV at tt with the wider pair, and the differential part is 0.24 mV. With the pair narrowed to 1 µm (tests/faults/comparator_pair_narrow.patch) the offset σ is 12.1 mV at tt, so the row still catches that slip.
+The comparator's power at tt was 1.52 µW before, so the drain charge costs 5.5 µW there. The common-mode kickback on the inputs grew from 2.4 to 11.6 mV at tt with the wider pair, and the differential part is 0.24 mV. The model bench on the extracted core at tt (`signoff sim signoff/penny_gauge.toml model --corner tt`, commit dde2817) composed the noise copy from its own netlist and gave noise_comparator_estimate_uv = 181.4 and a peak SNDR of 79.61 dB at −2 dBFS, against 76.7 dB before, with R1 and G2 unchanged. With the pair narrowed to 1 µm (tests/faults/comparator_pair_narrow.patch) the offset σ is 12.1 mV at tt, so the row still catches that slip.
 
 ## Timestep marks for the slower comparator
 
