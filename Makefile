@@ -28,6 +28,11 @@ build/schematic/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
+# NOISE COPY OF THE COMPARATOR PAIR
+# benches/model_comparator.sp instantiates comparator_pair, written here from the comparator's own netlist.
+build/schematic/comparator_pair.spice: build/schematic/comparator.spice penny_gauge/pair.py
+	$(PYTHON) -m penny_gauge.pair $< -o $@
+
 # WHOLE MODULATOR AT A BENCH'S TOP LEVEL
 build/schematic/penny_gauge_top.spice: spice/penny_gauge.spice
 	@mkdir -p $(@D)
@@ -51,9 +56,10 @@ doc/core_layout.png: build/layout/core.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py $< $@
 
 # BLOCK BENCHES (one corner, one run folder)
-build/bench/%/$(CORNER)/run.sp: benches/%.sp $(patsubst xschem/%.sch,build/schematic/%.spice,$(wildcard xschem/*.sch)) FORCE
+build/bench/%/$(CORNER)/run.sp: benches/%.sp $(NETLISTS) build/schematic/comparator_pair.spice FORCE
 	@mkdir -p $(@D)
-	$(PYTHON) -m penny_gauge.deck $< --corner $(CORNER) $(BENCH_ARGS) $(patsubst xschem/%.sch,--netlist build/schematic/%.spice,$(wildcard xschem/*.sch)) -o $@
+	$(PYTHON) -m penny_gauge.deck $< --corner $(CORNER) $(BENCH_ARGS) $(NETLISTS:%=--netlist %) \
+		--netlist build/schematic/comparator_pair.spice -o $@
 
 bench-%: build/bench/%/$(CORNER)/run.sp
 	cd $(<D) && { ngspice -b run.sp > run.log 2>&1; tail -n 30 run.log; }

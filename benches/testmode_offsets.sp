@@ -3,7 +3,7 @@ penny-gauge comparator offset and poly resistance for the test-mode count, one m
 * G2 output common mode: a line through its values at the three corners (1.315, 1.395 and 1.473 V)
 .param vicm={vdd-0.405-0.561*(vdd-1.8)}
 .param tclk={1/fclk}
-.param t_mark=9n mark=50p max_step=0.5n
+.param max_step=50p
 .csparam supply={vdd}
 .csparam common={vicm}
 .csparam step_limit={max_step}
@@ -35,27 +35,6 @@ xdut cmp_inp cmp_inn cmp_ph1d cmp_ph1b cmp_d cmp_db VDD 0 comparator
 cd cmp_d 0 50f
 cdb cmp_db 0 50f
 
-* TIMESTEP OVER THE DECISION
-* This source drives nothing. Its corners put a timepoint every 50 ps over 3 ns from just before
-* the PH1D edge, because with longer steps the implicit integration holds the StrongARM at its
-* metastable point. A pilot run finds the edge and moves t_mark there.
-vmark step_mark 0 pwl(
-+ 0 0 {t_mark+0*mark} 0 {t_mark+1*mark} 1m {t_mark+2*mark} 0 {t_mark+3*mark} 1m {t_mark+4*mark} 0
-+ {t_mark+5*mark} 1m {t_mark+6*mark} 0 {t_mark+7*mark} 1m {t_mark+8*mark} 0 {t_mark+9*mark} 1m
-+ {t_mark+10*mark} 0 {t_mark+11*mark} 1m {t_mark+12*mark} 0 {t_mark+13*mark} 1m {t_mark+14*mark} 0
-+ {t_mark+15*mark} 1m {t_mark+16*mark} 0 {t_mark+17*mark} 1m {t_mark+18*mark} 0 {t_mark+19*mark} 1m
-+ {t_mark+20*mark} 0 {t_mark+21*mark} 1m {t_mark+22*mark} 0 {t_mark+23*mark} 1m {t_mark+24*mark} 0
-+ {t_mark+25*mark} 1m {t_mark+26*mark} 0 {t_mark+27*mark} 1m {t_mark+28*mark} 0 {t_mark+29*mark} 1m
-+ {t_mark+30*mark} 0 {t_mark+31*mark} 1m {t_mark+32*mark} 0 {t_mark+33*mark} 1m {t_mark+34*mark} 0
-+ {t_mark+35*mark} 1m {t_mark+36*mark} 0 {t_mark+37*mark} 1m {t_mark+38*mark} 0 {t_mark+39*mark} 1m
-+ {t_mark+40*mark} 0 {t_mark+41*mark} 1m {t_mark+42*mark} 0 {t_mark+43*mark} 1m {t_mark+44*mark} 0
-+ {t_mark+45*mark} 1m {t_mark+46*mark} 0 {t_mark+47*mark} 1m {t_mark+48*mark} 0 {t_mark+49*mark} 1m
-+ {t_mark+50*mark} 0 {t_mark+51*mark} 1m {t_mark+52*mark} 0 {t_mark+53*mark} 1m {t_mark+54*mark} 0
-+ {t_mark+55*mark} 1m {t_mark+56*mark} 0 {t_mark+57*mark} 1m {t_mark+58*mark} 0 {t_mark+59*mark} 1m
-+ {t_mark+60*mark} 0 {t_mark+61*mark} 0
-+ )
-rmark step_mark 0 1k
-
 * BARE POLY RESISTORS
 * One res_xhigh_po_0p35 of R1's and one of R2's length, each at its own bias: R1 near VCM with
 * almost no current, R2 from VDD with G2's load current.
@@ -78,7 +57,7 @@ setcirc 2
 * POLY RESISTANCE
 op
 let r1_ohm = (v(cm_source) - v(r1_far))/10e-9
-let r2_ohm = (supply - v(r2_far))/0.42e-6
+let r2_ohm = (supply - v(r2_far))/0.84e-6
 echo "r1_ohm = $&r1_ohm"
 echo "r2_ohm = $&r2_ohm"
 
@@ -91,13 +70,12 @@ if edge < 0
   echo "Error: no PH1D edge in the pilot run"
   let edge = 10e-9
 end
-let start = edge - 0.3e-9
-let t_stop = edge + 6e-9
+let t_stop = edge + 10e-9
 set t_stop = "$&t_stop"
-alterparam t_mark = $&start
-reset
 
 * BISECTION
+* Every trial runs at a 50 ps maximum step, because with longer steps the implicit integration holds
+* the StrongARM at its metastable point. Inputs a few uV from the offset take about 5 ns at ss.
 * Nine trials over +-128 mV end at a 0.5 mV bracket, which is 0.1 mV at the modulator input once
 * divided by G2. No trial checks the range ends first. A bracket that ends at either end of the
 * range shows an offset outside it instead.
