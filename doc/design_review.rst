@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
-specification and the plan alone. A second review of the plan added three cases (S1 to S3), and a
-review of the first circuit added eleven (A1 to A11). C1 and C2 were met in our own runs. Each
+specification and the plan alone. A second review of the plan added three cases (S1 to S3), a
+review of the first circuit added eleven (A1 to A11), and a review of the plan beyond the
+specification added five (B1 to B5). C1 and C2 were met in our own runs. Each
 row below gives the failing case, its severity, the fix that went into the design or the reason
 there is none, and the run or test that covers it. Figures are from the schematic with estimated
 wire loads where a row does not name the extracted core.
@@ -221,3 +222,53 @@ wire loads where a row does not name the extracted core.
      - A density of 0 at one corner, from the start state alone
      - G2's outputs start by .ic on the C2 tops, which S3 joins them to at the start.
      - The density rows at ss in CI.
+   * - B1
+     - The loop decks placed their 0.1 ns timestep marks from 0.6 ns before the φ1d edge to 1.8 ns
+       after it. The quieter comparator integrates for 0.9 to 1.5 ns and resolves 10 µV 2.3 to
+       4.5 ns after the edge, so its regeneration fell outside the marks, where the latch sticks.
+     - Density, agreement, sine-gain and power rows fail on a sound circuit
+     - The marks start 0.6 ns before the end of integration and end 0.25 ns after the 10 µV
+       decision at each corner (0.5 to 3.4 ns after the edge at tt, 0.9 to 4.8 ns at ss, 0.3 to
+       2.7 ns at ff), with three timepoints in the last nanosecond before the edge for the v2
+       samples. The offset decks run every bisection trial at a 50 ps maximum step to 10 ns after
+       the edge.
+     - The 64-clock check against a 50 ps maximum step at tt, ss and ff (doc/design_notes.md,
+       Timestep marks for the slower comparator) and the run-time report of .ci/run.
+   * - B2
+     - With a 0.3 mV comparator and R1's noise halved, G2 leads at tt and ss and the peak stays
+       near 79 to 80 dB at ss.
+     - The 80 dB aim cannot close with the comparator and R1 alone
+     - G2 runs at twice the tail current with R2 halved, the pair twice as wide and C2 doubled,
+       which halves its noise power at the same gm·R2, common mode and α2. The peak SNDR is the
+       mean of four noise seeds at the best level of the sweep, with each seed printed, and a goal
+       holds it at 80 dB or more.
+     - The model bench at tt, ss and ff in CI, ``make model-noise`` for each source alone, and the
+       goal on spec.sndr_peak in signoff/penny_gauge.toml.
+   * - B3
+     - The comparator's noise copy was a hand copy of the pair and tail at old sizes, so a
+       resized comparator would keep the old noise density in the estimate.
+     - The 80 dB aim and the stretch row can pass falsely
+     - The noise copy is written from the comparator's own netlist at every model run
+       (penny_gauge/pair.py finds the pair and tail by connectivity), and the bench fails when the
+       copy differs from the comparator. The pair is 20/0.5 µm near weak inversion, the tail
+       1/0.5 µm and each pair drain carries 100 fF of MIM, which takes the estimate from 0.52 to
+       1.19 mV to 0.14 to 0.23 mV for about 5.5 µW at tt.
+     - tests/test_pair.py (a known netlist, unequal sides in both orders, a garbled or missing
+       comparator, a copy that differs) and the power row.
+   * - B4
+     - The planted faults comparator_pair_narrow and c2b_two_units patch only the schematics. Once
+       the comparator and int2 are simulated from their layouts, the patch changes nothing that
+       is simulated.
+     - Every landing fails, and the circuit fault that moves a model figure is lost
+     - Not built yet: the two leaves are still simulated from their schematics, where both faults
+       are caught today. Each fault will patch the leaf's layout script as well, and its catch
+       will be shown once before the leaf is listed with its layout.
+     - The faults check of signoff/penny_gauge.toml today (comparator offset σ and int2 k2 rows).
+   * - B5
+     - With every leaf drawn, the routes between the cells are in no netlist, although the
+       schematics' wire loads held them.
+     - Whole-modulator rows run on a lighter netlist than today's while labelled extracted
+     - Not built yet: int2, the comparator and phasegen keep their estimated wire loads until they
+       are drawn. Estimated route capacitors between the cells, sized from a floorplan, will go
+       into spice/penny_gauge.spice when they are.
+     - None yet.

@@ -27,7 +27,7 @@ CENTRE = 512
 # DESIGN VALUES
 # To first order the count at x = 0 depends on the offsets and G2 alone, so k1, k2, beta and V_L
 # are design values. alpha sets how fast the start state is forgotten, and follows the resistance.
-ALPHA1_DESIGN = 0.0075     # int1 fitted in the loop on the extracted core at tt
+ALPHA1_DESIGN = 0.0068     # int1 fitted in the loop on the extracted core at tt
 ALPHA2_DESIGN = 0.0098     # int2 step bench at tt
 R1_DESIGN = 474.6e3        # bare 64.4 um res_xhigh_po_0p35 at tt, 27 C, no mismatch, near VCM
 R2_DESIGN = 497.4e3        # bare 67.5 um from VDD with G2's load current
