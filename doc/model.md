@@ -6,7 +6,7 @@ The model (penny_gauge/model.py) runs the loop equations of the architecture's M
 - v2[n] = β2·v2[n−1] + α2·(g(v1[n] + o_G2) − k2·V_R·d[n]) + e2[n]
 - d[n+1] = sign(v2[n] + o_c + e_c[n+1]), with g(v) = G2·V_L·tanh(v/V_L)
 
-A run starts as the transistor runs do, in phase 2 of clock 0 with v1 = 0, v2 = 0 and the stored bit at 1, so the first bit of the model is the first bit of the bitstream that the modulator deck writes. The noise sequences come from numpy's default generator with the fixed seed NOISE_SEED (20261223), so every figure below repeats exactly. The parameters are a plain dataclass, and o_G2 and o_c are parameters like the others, so a caller can run the model with its own offsets.
+A run starts as the transistor runs do, in phase 2 of clock 0 with v1 = 0, v2 = 0 and the stored bit at 1, so the first bit of the model is the first bit of the bitstream that the modulator deck writes. The noise sequences come from numpy's default generator with four fixed seeds (NOISE_SEEDS, 20261223 to 20261226), so every figure below repeats exactly. The peak SNDR is the mean of the four records' SNDR at each level of the sweep, taken at the level where that mean is highest, and the model bench prints each seed's figure there. The parameters are a plain dataclass, and o_G2 and o_c are parameters like the others, so a caller can run the model with its own offsets.
 
 ## Fits
 
@@ -31,62 +31,84 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 - R1 branch: the differential density at the C1 top plates from 500 Hz to 2 kHz, with S1 and S2 closed, plus 4kT·R1 for each side at the resistance of a bare R1-sized res_xhigh_po at VCM, because ngspice leaves the poly body noiseless. e1 is α1 times the input-referred figure. The bench fails when e1 falls below 0.9 × 4kT·R1 a side.
 - G2: the density at G2's input from the same run, less the R1 branch, plus 4kT·R2 of both loads referred to the input. e2 is α2·G2 times it.
-- Comparator: the input pair alone (XM1 to XM3 at their own sizes, drains near VDD) from 10 to 100 MHz, over the time that the pair drains take to fall by 0.45 V after the PH1D edge in a phasegen-clocked run.
+- Comparator: the input pair and its tail alone, drains near VDD, from 10 to 100 MHz, over the time that the pair drains take to fall by 0.45 V after the PH1D edge in a phasegen-clocked run of the whole comparator. The bench writes this copy from the comparator's own netlist at every run (penny_gauge/pair.py finds the pair by its gates on INP and INN and the tail by its gate on PH1D), and fails when the copy differs from the comparator or the two sides of the pair differ. The drain capacitance enters through the integration time, which the whole comparator gives.
 - R_B: its noise moves the tail current, which is common mode to the pair, so it adds no differential noise and is left out.
 
 ## Results
 
 The SNDR is the peak over an amplitude sweep from −40 to −1 dBFS of 65,536-clock records of a 5.078 kHz sine, from a 4-term Blackman-Harris FFT (penny_gauge/spectrum.py) over the 10 kHz band. Bins within 5 of the tone are the signal, and the first 4 bins are left out.
 
-Fitted parameters and peak SNDR, extracted core, from `make model CORNER=..` on 2026-12-23 with R_B still at 10.3 µm. With R_B at 10.6 µm (G2 of 5.79, 5.68 and 5.79) the CI run of commit 7f83cc6 gave 74.7, 76.2 and 74.0 dB at tt, ss and ff, and the CI run of commit 8a08a2b, on the cheaper timestep plan, 76.7, 76.1 and 74.1 dB; the datasheet holds the later figures. The noise and k2 tables below are from the earlier runs.
+The design carries three noise steps: C1 doubled to 16 units a side with R1 halved, G2 at twice the tail current with R2 halved, the pair twice as wide and C2 doubled, and the quieter comparator (pair 20/0.5 µm near weak inversion, tail 1/0.5 µm, about 100 fF of MIM on each pair drain). Fitted parameters and peak SNDR on the extracted core, from `signoff sim signoff/penny_gauge.toml model --corner ..` on commit 43782ac (2026-12-23):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| α1 | 0.00752 | 0.00587 | 0.00969 |
-| β1 | 0.99167 | 0.99338 | 0.99017 |
-| k1 (k1_previous) | 0.987 (−0.004) | 0.991 (−0.009) | 0.989 (−0.001) |
-| α2 | 0.01293 | 0.01014 | 0.01678 |
-| β2 | 0.98439 | 0.98805 | 0.97448 |
-| k2 (k2_previous) | 0.173 (0.039) | 0.170 (0.035) | 0.167 (0.035) |
-| G2 | 5.935 | 5.828 | 5.925 |
-| V_L | 0.153 V | 0.113 V | 0.201 V |
-| o_G2 | 2.62 mV | 2.42 mV | 2.56 mV |
+| α1 | 0.00676 | 0.00517 | 0.00894 |
+| β1 | 0.99194 | 0.99308 | 0.99065 |
+| k1 (k1_previous) | 0.994 (0.001) | 0.995 (0.003) | 0.996 (0.001) |
+| α2 | 0.01261 | 0.00799 | 0.01568 |
+| β2 | 0.97453 | 1.01480 | 0.97872 |
+| k2 (k2_previous) | 0.136 (0.008) | 0.164 (0.008) | 0.140 (0.007) |
+| G2 | 5.782 | 5.672 | 5.776 |
+| V_L | 0.150 V | 0.112 V | 0.197 V |
+| o_G2 | 0.92 mV | 1.90 mV | 1.02 mV |
 | o_c | −0.03 mV | 0.03 mV | 0.03 mV |
-| e1 estimate, rms a clock | 3.2 µV | 2.4 µV | 4.1 µV |
-| e2 estimate, rms a clock | 23.5 µV | 16.7 µV | 33.1 µV |
-| e_c estimate, rms | 0.82 mV | 0.52 mV | 1.19 mV |
-| G_comp | 584 /V | 771 /V | 438 /V |
-| Peak SNDR estimate (level) | 75.9 dB (−2 dBFS) | 77.0 dB (−1 dBFS) | 74.3 dB (−3 dBFS) |
+| e1 estimate, rms a clock | 2.0 µV | 1.5 µV | 2.6 µV |
+| e2 estimate, rms a clock | 16.0 µV | 9.5 µV | 21.4 µV |
+| e_c estimate, rms | 0.181 mV | 0.135 mV | 0.226 mV |
+| Comparator integration time | 1.12 ns | 1.51 ns | 0.88 ns |
+| G_comp | 1015 /V | 1411 /V | 752 /V |
+| Peak SNDR estimate, mean of 4 seeds (level) | 80.53 dB (−1 dBFS) | 80.94 dB (−1 dBFS) | 81.52 dB (−1 dBFS) |
 
-Every corner meets the 72 dB row, with 2.3 dB left at ff, and none meets the 78 dB stretch row. The comparator's estimate is above the 0.5 mV rms of the noise budget at tt and ff, and it is the largest single source there. The pair's integration time (0.09 ns at ff, 0.16 ns at tt, 0.31 ns at ss) sets it, so the figure is only as good as that time, and a slower integration phase would lower it.
+Every corner reaches 80 dB, and a goal in signoff/penny_gauge.toml holds the worst corner there. The four seeds at tt gave 80.74, 80.27, 81.47 and 79.63 dB at −1 dBFS, so a single record scatters by about ±1 dB. The peak sits at the top of the sweep at every corner, so the loop is limited by noise, not by overload, up to −1 dBFS. The comparator's estimate is at most 0.23 mV, under the 0.3 mV that the 80 dB budget allows it. Before the noise steps the same bench gave 76.7, 76.1 and 74.1 dB with e_c of 0.82, 0.52 and 1.19 mV (CI run of commit 8a08a2b).
 
-Peak SNDR estimate with each source alone, from `make model-noise CORNER=..`:
+The int2 fit from the single 128-clock loop run is poorly conditioned between β2, k2_previous and the constant, and at ss it gives β2 above 1, which a passive integrator cannot have. The peak SNDR hardly depends on it: with β2 set to 1 − α2 the same parameters give 81.54, 80.99 and 81.89 dB, and with β1 also at 1 − α1 82.10, 81.58 and 82.17 dB (run of the model's sweep over −4 to −1 dBFS on the parameters above). The fitted values are therefore the conservative ones.
+
+Peak SNDR estimate with each source alone, from `make model-noise CORNER=..` on the parameters above, each the mean of four seeds at its best level:
 
 | Sources | tt | ss | ff |
 |---|---|---|---|
-| Quantization only | 93.6 dB | 93.2 dB | 89.7 dB |
-| R1 only | 82.8 dB | 83.2 dB | 83.2 dB |
-| G2 only | 82.4 dB | 82.1 dB | 82.7 dB |
-| Comparator only | 78.8 dB | 81.3 dB | 75.0 dB |
-| All | 75.9 dB | 77.0 dB | 74.3 dB |
+| Quantization only | 89.8 dB | 90.4 dB | 93.1 dB |
+| R1 only | 85.0 dB | 85.3 dB | 85.8 dB |
+| G2 only | 83.5 dB | 82.4 dB | 84.5 dB |
+| Comparator only | 85.0 dB | 86.3 dB | 87.8 dB |
+| All | 80.5 dB | 80.9 dB | 81.5 dB |
+
+Before the noise steps R1 alone gave 82.8 to 83.2 dB, G2 alone 82.1 to 82.7 dB and the comparator alone 75.0 to 81.3 dB. G2 is now the largest single source at every corner.
+
+## Larger v2 swing
+
+A larger α2 raises v2 for the same input, which lowers the comparator's share of the noise, while e2 grows with α2 and keeps G2's share. `make model-alpha2 CORNER=..` scales α2 by 1, 1.5 and 2, with β2 moved to match, and k2 by 1, 0.8 and 0.67, every source on, four seeds a level over −6 to −1 dBFS. On the parameters above:
+
+| α2 scale | k2 scale | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 1 | 80.53 dB | 80.94 dB | 81.52 dB |
+| 1 | 0.8 | 80.41 dB | 80.28 dB | 81.61 dB |
+| 1.5 | 1 | 80.58 dB | 79.86 dB | 81.41 dB |
+| 1.5 | 0.8 | 80.07 dB | 80.18 dB | 81.46 dB |
+| 2 | 1 | 79.64 dB | 80.37 dB | 81.09 dB |
+| 2 | 0.8 | 79.66 dB | 79.73 dB | 81.10 dB |
+
+No case gains more than 0.1 dB, because the comparator is no longer a leading source, so α2 and k2 stay as they are. With a 0.5 mV comparator the same scaling gained at most about 1 dB (the model's sweep run by hand on the fits of the CI run of commit 8a08a2b, with e1 and e2 divided by √2 and e_c set to 0.5 mV), which is too little to take the comparator's place.
 
 ## k2 sweep
 
-`make model-k2 CORNER=tt` sweeps k2 with both α scaled by ×0.66, ×1 and ×1.37 and G2 at 5, 6 and 7, quantization only, at the tt fit. The table gives the lowest peak SNDR over the three G2 values and the largest 256-clock density error at x = +0.4 (one count is 0.0039).
+`make model-k2 CORNER=..` sweeps k2 with both α scaled by ×0.66, ×1 and ×1.37 and G2 at 5, 6 and 7, quantization only, one seed (the records carry no noise). The table gives the lowest peak SNDR over the three G2 values and the largest 256-clock density error at x = +0.4 over every case (one count is 0.0039), at the tt and ff fits above.
 
-| k2 | α ×0.66 | α ×1 | α ×1.37 | Density error at +0.4 |
-|---|---|---|---|---|
-| 0.080 | 97.4 dB | 88.6 dB | 72.9 dB | −0.0008 |
-| 0.100 | 96.5 dB | 93.0 dB | 82.1 dB | −0.0008 |
-| 0.120 | 94.3 dB | 93.5 dB | 87.3 dB | −0.0047 |
-| 0.133 | 92.9 dB | 92.4 dB | 88.9 dB | −0.0047 |
-| 0.150 | 91.1 dB | 91.8 dB | 89.8 dB | −0.0047 |
-| 0.180 | 91.2 dB | 90.5 dB | 88.4 dB | −0.0086 |
-| 0.250 | 88.7 dB | 87.7 dB | 86.6 dB | −0.0125 |
+| k2 | tt, α ×0.66 | tt, α ×1 | tt, α ×1.37 | ff, α ×0.66 | ff, α ×1 | ff, α ×1.37 | Density error at +0.4 (tt, ff) |
+|---|---|---|---|---|---|---|---|
+| 0.080 | 93.5 dB | 89.0 dB | 74.5 dB | 95.6 dB | 80.0 dB | 64.7 dB | −0.0047, −0.0047 |
+| 0.100 | 93.1 dB | 89.4 dB | 82.7 dB | 95.0 dB | 89.3 dB | 73.2 dB | −0.0086, −0.0047 |
+| 0.120 | 89.6 dB | 89.5 dB | 86.1 dB | 93.6 dB | 91.6 dB | 81.6 dB | −0.0086, −0.0086 |
+| 0.133 | 88.4 dB | 87.6 dB | 86.8 dB | 92.8 dB | 90.3 dB | 82.7 dB | −0.0086, −0.0086 |
+| 0.150 | 88.7 dB | 86.7 dB | 86.0 dB | 91.0 dB | 90.6 dB | 87.5 dB | −0.0125, −0.0086 |
+| 0.180 | 87.6 dB | 85.9 dB | 84.2 dB | 90.5 dB | 89.4 dB | 85.9 dB | −0.0125, −0.0125 |
+| 0.250 | 82.7 dB | 83.7 dB | 81.4 dB | 88.1 dB | 87.2 dB | 85.3 dB | −0.0164, −0.0164 |
 
-The same sweep on the ff fit, where α ×1.37 reaches α1 = 0.0133 and so goes past the silicon range, gives 61.5 dB at k2 = 0.08 and 78.7 dB at k2 = 0.133 (`make model-k2 CORNER=ff`). Small k2 fails first at large α and G2 (k2 = 0.08 at α ×1.37 and G2 = 7 is at G2·α1/k2 = 0.90), and large k2 costs density. The in-loop k2 of 0.173 with its previous-bit share sits in the flat part of the sweep at every α.
+At ff, α ×1.37 reaches α1 = 0.0123, past the silicon range. Small k2 fails first at large α and G2, and large k2 costs density. The in-loop k2 of 0.136 to 0.164 with its previous-bit share sits in the flat part of the sweep at every α. The ss sweep (`make model-k2 CORNER=ss`) lies between the two.
 
 ## Agreement
+
+The table below is from the design before the noise steps. The agreement row is held again by every CI run.
 
 The agreement bench (`signoff sim signoff/penny_gauge.toml agreement --corner ..`) runs the modulator deck at x = −0.4, 0 and +0.4 for 256 clocks on the extracted core, with per-clock samples of v1, v2 and DOUT added to each run, plus the G2 sweep and the comparator offset deck. It fits the model from those five runs alone, runs the model from the same start, noise off because the transistors are silent in transient, and prints the largest density difference with each pair beside it. In the fit over three inputs, the DC level of v2 follows x by about 0.6 %, which gets a column of its own so that β2 stays below 1, and the model leaves that term out.
 
