@@ -104,6 +104,6 @@ else
   echo "startup_1us_us = $&startup_fast"
   echo "startup_100us_us = $&startup_slow"
 end
-rusage
+rusage all
 .endc
 .end

@@ -119,6 +119,6 @@ echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
-rusage
+rusage all
 .endc
 .end

@@ -122,6 +122,6 @@ let offset_mv = -1e3*(low_v + high_v)/2
 let bracket_mv = 1e3*(high_v - low_v)
 echo "bracket_mv = $&bracket_mv"
 echo "offset_mv = $&offset_mv"
-rusage
+rusage all
 .endc
 .end

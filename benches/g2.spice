@@ -36,5 +36,5 @@ let gain = (out[1] - out[0])/4e-3
 let common = (v(G2P)[0] + v(G2N)[0] + v(G2P)[1] + v(G2N)[1])/4
 echo "gain = $&gain"
 echo "out_cm_v = $&common"
-rusage
+rusage all
 .endc

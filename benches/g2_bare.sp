@@ -42,6 +42,6 @@ let gain = (vod[6] - vod[4]) / (vid[6] - vid[4])
 let gain_wide = (vod[10] - vod[0]) / (vid[10] - vid[0])
 echo "gain = $&gain"
 echo "gain_5mv = $&gain_wide"
-rusage
+rusage all
 .endc
 .end

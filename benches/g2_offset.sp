@@ -50,6 +50,6 @@ let out_zero_mv = 1e3*out[1]
 echo "gain = $&gain"
 echo "out_zero_mv = $&out_zero_mv"
 echo "offset_mv = $&offset_mv"
-rusage
+rusage all
 .endc
 .end

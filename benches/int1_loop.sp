@@ -180,6 +180,6 @@ let stop = period*(clocks+0.5)
 meas tran idd avg i(vdd) from=$&start to=$&stop
 let vdd_power_uw = -1e6*idd*supply
 echo "vdd_power_uw = $&vdd_power_uw"
-rusage
+rusage all
 .endc
 .end

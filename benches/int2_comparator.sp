@@ -209,6 +209,6 @@ echo "r2_wrong = $&wrong"
 echo "residue_ph1d_mv = $&worst_ph1d"
 echo "residue_ph1d_bottom_mv = $&worst_ph1d_bottom"
 echo "residue_ph2d_mv = $&worst_ph2d"
-rusage
+rusage all
 .endc
 .end

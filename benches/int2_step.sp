@@ -176,6 +176,6 @@ let t1 = 30 * tper + 8e-9
 meas tran idd_avg avg i(vdd) from=$&t0 to=$&t1
 let vdd_power_uw = -1e6 * idd_avg * supply
 echo "vdd_power_uw = $&vdd_power_uw"
-rusage
+rusage all
 .endc
 .end

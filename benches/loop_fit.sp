@@ -46,6 +46,6 @@ while k <= clocks
   echo "$&k $&xdiff $&v1_avg $&bit" >> v1d.txt
   let k = k + 1
 end
-rusage
+rusage all
 .endc
 .end

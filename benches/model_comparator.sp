@@ -90,6 +90,6 @@ let drain = (v(xdut.xp) + v(xdut.xn))/2
 meas tran fallen when drain=$&knee fall=1
 let integration_ns = 1e9*(fallen - edge)
 echo "integration_ns = $&integration_ns"
-rusage
+rusage all
 .endc
 .end

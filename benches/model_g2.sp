@@ -75,6 +75,6 @@ echo "r1_branch_psd = $&r1_branch_psd"
 noise v(G2P, G2N) Vdiff dec 20 500 2e3
 let g2_input_psd = inoise_total^2/1500
 echo "g2_input_psd = $&g2_input_psd"
-rusage
+rusage all
 .endc
 .end

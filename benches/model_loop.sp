@@ -26,6 +26,6 @@ end
 tran 0.5n $&tstop 0 5n
 
 .include benches/model_samples.spice
-rusage
+rusage all
 .endc
 .end

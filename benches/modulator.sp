@@ -56,6 +56,6 @@ meas tran irefn avg i(Vrefn) from=$&start to=$&stop
 meas tran icm avg i(Vcm) from=$&start to=$&stop
 let power = -(supply*idd + refp*irefp + refn*irefn + cm*icm)*1e6
 echo "power_uw = $&power"
-rusage
+rusage all
 .endc
 .end

@@ -87,6 +87,6 @@ echo "skew_ph1db_ns = $&skew_ph1db_ns"
 echo "skew_ph2b_ns = $&skew_ph2b_ns"
 echo "skew_ph2db_ns = $&skew_ph2db_ns"
 echo "power_uw = $&power_uw"
-rusage
+rusage all
 .endc
 .end

@@ -54,6 +54,6 @@ echo "four_ktr = $&four_ktr"
 echo "onoise_density = $&density"
 echo "ideal_ratio = $&ideal_ratio"
 echo "noise_ratio = $&noise_ratio"
-rusage
+rusage all
 .endc
 .end

@@ -133,6 +133,6 @@ let offset_comparator_mv = -1e3*(low_v + high_v)/2
 let bracket_mv = 1e3*(high_v - low_v)
 echo "bracket_mv = $&bracket_mv"
 echo "offset_comparator_mv = $&offset_comparator_mv"
-rusage
+rusage all
 .endc
 .end

@@ -336,7 +336,7 @@ def compose(deck, header, netlist, overrides=(), samples=False):
             elif words[1] != "spice/core.spice":
                 out += (ROOT / words[1]).read_text().splitlines()
             continue
-        if samples and not inserted and words == ["rusage"]:
+        if samples and not inserted and words[:1] == ["rusage"]:
             out += snippet
             inserted = True
         if words and words[0].lower() == ".end":
