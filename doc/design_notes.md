@@ -303,3 +303,26 @@ The marks of the whole-modulator decks ran from 0.6 ns before each corner's PH1D
 | CPU, 50 ps | 1,687 s | 1,679 s | 1,750 s |
 
 Every parting came at a clock where the two runs' v2 had different signs, so it is the accuracy of v2 at the default reltol, as under Timestep marks per corner, and not the latch. The same 64-clock deck at tt with the old comparator and the old marks took 149 s of CPU, against 158 s now (both on the shared machine, so only the ratio counts), and gave 29.9 µW against 35.0 µW for the whole modulator. The 6 % more CPU at tt comes partly from the slower circuit and partly from 33 timepoints a clock from the marks instead of 25 (43 at ss, 28 at ff).
+
+## k1 after the noise steps were joined
+
+With C1 doubled, the R1-to-S1 nodes balanced (attempt 5) and the old G2 and comparator, the loop's fit gave k1 of 0.9976, 1.0001 and 0.9962. With G2 at twice the pair width and the quieter comparator joined to it, `signoff sim signoff/penny_gauge.toml loop_fit --corner ..` (commit 43782ac) gives 0.9932, 0.9929 and 0.9949 at tt, ss and ff, with fit standard errors of 0.0006, 0.0013 and 0.0010. ss misses the 0.993 bar by 0.0001, inside one standard error, so the row stays in signoff/pending with these figures. We did not look for which of the two changes moved k1. G2's input now carries twice the gate area, which C1 sees in phase 2, and that is the first place to look.
+
+## Timestep marks checked on the joined design
+
+The 64-clock check against a 50 ps maximum step was repeated on the joined design, with the same decks as before (the sign-off's own modulator deck at tt, moved to ss and ff, commit 43782ac, marks of commit 0c50875).
+
+| Figure | tt, x = 0.4 | ss, x = 0 | ff, x = −0.4 |
+|---|---|---|---|
+| Decisions against the sign of their own v2, marks | 0 of 64 | 0 of 64 | 0 of 64 |
+| Smallest v2 decided, marks | 21.5 µV | 7.4 µV | 27.0 µV |
+| Decisions against their own v2, 50 ps | 0 | 0 | 0 |
+| Clocks until the bitstreams part | 64 (never) | 64 (never) | 30 |
+| Largest v2 difference before parting | 28 µV | 26 µV | 132 µV |
+
+## CPU seconds that moved with the host
+
+The CI run of commit 8a08a2b gave 186 to 209 s of CPU for a 256-clock modulator run. On the host of this work the same deck of that commit took 518 s with one other run beside it, and today's deck 581 s, so the host was about 2.6 times slower. With ten runs on eight cores, a 256-clock run of today's deck took 878 s instead of 581 s. A budget in CPU seconds therefore moved by 2.6 with the host and by 1.5 with the load, while the work itself had grown by 12 %, and on this host the whole CI would have been about 270 CPU-minutes.
+
+- Cause: the report summed ngspice's CPU seconds, which measure the host as much as the work.
+- Fix: every deck ends with `rusage all`, and the report counts each run's work as its Newton iterations times the matrix's original non-zeroes. Its budget stays at 150 minutes, converted at the rate of the reference host (1.49e7 units a second, from the runs above), and the report still prints the CPU seconds beside the count. A small deck does more units a second than the modulator (1.07e7 against 5.7e6 on this host for the comparator offset deck), so the count overstates small decks against the modulator, which errs on the safe side.
