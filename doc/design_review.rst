@@ -146,8 +146,10 @@ wire loads where a row does not name the extracted core.
        (1.0238, 1.0203 and 1.0300 before). On the extracted core it gave 0.968, 0.973 and 0.967
        while RP's and RN's tracks ran beside their own C1 tops, because the bit-dependent swing of
        each node in phase 2 couples into its top plate. With RP and RN on the tracks nearest the
-       switches it gives 0.991, 1.000 and 0.990, short of the bar at ff, so that row stays open in
-       signoff/pending.
+       switches it gave 0.991, 1.000 and 0.990. With C1 doubled and each node coupled equally to
+       both tops it gave 0.998, 1.000 and 0.996, and with the wider G2 pair and the quieter
+       comparator joined 0.993, 0.993 and 0.995, short of the 0.993 bar at ss by 0.0001, so that
+       row stays open in signoff/pending.
      - benches/int1_loop.sp with penny_gauge/loopfit.py, ``make fit-k1`` on the extracted core,
        and the sine gain on the extracted core in CI.
    * - A5
@@ -208,7 +210,9 @@ wire loads where a row does not name the extracted core.
        0.001 of the 50 ps run's. The whole-modulator decks use KLU, about 15 % less CPU than Sparse
        1.3 with the same density. Each test-mode sample runs both offset decks in
        one ngspice process and takes only the offsets, G2 and the resistances from it.
-     - The run-time report that .ci/run prints, with its total held to 150 CPU-minutes.
+     - The run-time report that .ci/run prints, with its total held to 150 reference CPU-minutes,
+       counted from each run's Newton iterations and matrix size so that a slower or busier host
+       does not move it (doc/design_notes.md, CPU seconds that moved with the host).
    * - C1
      - G2's output common mode was 1.140 V at ff, 85 C and 1.62 V, under the 1.15 V that the
        headroom budget leaves the comparator input.
