@@ -148,7 +148,7 @@ wire loads where a row does not name the extracted core.
        each node in phase 2 couples into its top plate. With RP and RN on the tracks nearest the
        switches it gave 0.991, 1.000 and 0.990. With C1 doubled and each node coupled equally to
        both tops it gave 0.998, 1.000 and 0.996, and with the wider G2 pair and the quieter
-       comparator joined 0.993, 0.993 and 0.995, short of the 0.993 bar at ss by 0.0001, so that
+       comparator joined 0.9932, 0.9929 and 0.9949, short of the 0.993 bar at ss by 0.0001, so that
        row stays open in signoff/pending.
      - benches/int1_loop.sp with penny_gauge/loopfit.py, ``make fit-k1`` on the extracted core,
        and the sine gain on the extracted core in CI.
