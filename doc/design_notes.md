@@ -326,3 +326,7 @@ The CI run of commit 8a08a2b gave 186 to 209 s of CPU for a 256-clock modulator 
 
 - Cause: the report summed ngspice's CPU seconds, which measure the host as much as the work.
 - Fix: every deck ends with `rusage all`, and the report counts each run's work as its Newton iterations times the matrix's original non-zeroes. Its budget stays at 150 minutes, converted at the rate of the reference host (1.49e7 units a second, from the runs above), and the report still prints the CPU seconds beside the count. A small deck does more units a second than the modulator (1.07e7 against 5.7e6 on this host for the comparator offset deck), so the count overstates small decks against the modulator, which errs on the safe side.
+
+## Operating point overflow at tt after the noise steps
+
+The CI run of commit 4357b0b failed density_m04 and model_agreement at tt, x = −0.4: the operating point of the loop deck stopped at "9.66e+193 out of range for ^" in a res_xhigh_po body of the drawn core, the same overflow that the gmin-stepping start already avoided at ff. The run went on and gave a density of 0.3086, but a run with an error line gives no figure. The decks now start from gmin stepping above 1.7 V, so at tt as well as ff, and ss keeps the plain start. Three-clock runs of the modulator deck at tt with that start, at x = −0.4, 0 and +0.4, gave no error line. The whole CI was not rerun with it before this change was submitted.
