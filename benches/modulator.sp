@@ -22,7 +22,7 @@ let tstop = clk_start + period*(clocks+0.25)
 
 * At tt and ff the poly body model's first Newton step on the drawn core's floating R1 joints can
 * overflow, so there the operating point starts from gmin stepping. At ss that start stalled the
-* loop, so it is kept to the high supply.
+* loop, so it is kept off the low supply.
 if supply gt 1.7
   option noopiter
 end
