@@ -58,6 +58,7 @@ Cdout DOUT 0 50f
 .param mark_second={mark_first + (corner_conditions ? mark_extension : mark_window)}
 .param mark_third={mark_first + (1-corner_conditions)*2*mark_window}
 .param mark_fourth={mark_first + (1-corner_conditions)*3*mark_window}
+.param mark_last={max(mark_second, mark_fourth) + mark_window} $ end of the last window
 Vmark_first step_first 0 pwl(
 + 0 0 {mark_edge-0.8n} 1m {mark_edge-0.5n} 0 {mark_edge-0.2n} 1m
 + {mark_first+0.0n} 0 {mark_first+0.1n} 1m {mark_first+0.2n} 0 {mark_first+0.3n} 1m

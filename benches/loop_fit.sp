@@ -48,4 +48,5 @@ while k <= clocks
 end
 rusage all
 .endc
+.include benches/late_decisions.spice
 .end

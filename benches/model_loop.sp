@@ -28,4 +28,5 @@ tran 0.5n $&tstop 0 5n
 .include benches/model_samples.spice
 rusage all
 .endc
+.include benches/late_decisions.spice
 .end

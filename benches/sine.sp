@@ -60,4 +60,5 @@ let power = -(supply*idd + refp*irefp + refn*irefn + cm*icm)*1e6
 echo "power_uw = $&power"
 rusage all
 .endc
+.include benches/late_decisions.spice
 .end
