@@ -42,24 +42,27 @@ wire loads where a row does not name the extracted core.
        meets its 80 ns row is reset before inputs far below 0.5 mV resolve, so the SR latch repeats
        the last bit.
      - Blocks the whole-modulator rows at ss
-     - t_no + t_d is 10.3 ns at ss, so φ1d stays high for 86.7 ns. The comparator resolves 0.5 mV in
-       1.01 ns and 10 µV in 1.61 ns at ss, 1.62 V and −40 C, at G2's output common mode.
+     - t_no + t_d is 10.3 ns at ss, so φ1d stays high for 86.7 ns. The quieter comparator resolves
+       0.5 mV in 3.67 ns and 10 µV in 4.49 ns at ss, 1.62 V and −40 C, at G2's output common mode
+       (doc/design_notes.md, Comparator noise from a short integration).
      - benches/phasegen.sp at ss (φ1d width), ``make bench-comparator CORNER=ss``, once with ``BENCH_ARGS="--param vin_mv=0.01"``.
    * - R4
      - The noise budget counted only R1, while G2's noise adds at v1 and the comparator's noise is
        divided by only about 1.7 in band.
      - Blocks or sits on the 72 dB row
      - The model adds each source as an estimate from .noise (R1 branch with 4kT·R1, G2 with R2,
-       the comparator's input pair). The comparator's estimate is 0.52 to 1.19 mV against the plan's
-       0.5 mV, and it is the source that sets the SNDR (75.0 dB alone at ff). The peak SNDR with all
-       sources is above the 72 dB row at every corner and misses the 78 dB stretch row.
+       the comparator's input pair). After the noise steps (B2, B3) the comparator's estimate is
+       0.14 to 0.23 mV and G2 is the largest single source (82.4 dB alone at ss). The peak SNDR with
+       all sources is 80.5, 80.9 and 81.5 dB at tt, ss and ff, over the 72 dB row and the 78 dB
+       stretch row (doc/model.md, commit 43782ac).
      - ``make model-noise CORNER=..`` (recorded in doc/model.md) and the sndr_peak row in CI.
    * - R5
      - The quantization floor of the leaky loop moves with α, and a poor k2 either goes unstable at
        ff or costs density and sine gain at ss.
      - Blocks SNDR at ff, density and sine gain at ss
-     - C1 is 14.4 pF and k2 is 0.131 to 0.134 over the corners. With G2 = 5.92 and α1 = 0.0088 at
-       ff, G2·α1/k2 is 0.39, inside the plan's 0.6.
+     - C1 is 16 units of 30 × 30 µm a side (about 29 pF) and k2 on the int2 step bench is 0.129 to
+       0.133 over the corners. With G2 = 5.78, α1 = 0.0089 and the in-loop k2 of 0.140 at ff,
+       G2·α1/k2 is 0.37, inside the plan's 0.6.
      - The modulator deck at ss with x = ±0.4 (density rows), the int2_k2 row on the int2 step bench
        with its fault c2b_two_units, and ``make model-k2`` (doc/model.md).
    * - R6
@@ -237,7 +240,10 @@ wire loads where a row does not name the extracted core.
        samples. The offset decks run every bisection trial at a 50 ps maximum step to 10 ns after
        the edge.
      - The 64-clock check against a 50 ps maximum step at tt, ss and ff (doc/design_notes.md,
-       Timestep marks for the slower comparator) and the run-time report of .ci/run.
+       Timestep marks for the slower comparator), the run-time report of .ci/run, and the
+       late-decision check in every whole-modulator deck (benches/late_decisions.spice), which
+       fails a run whose StrongARM is undecided at the last mark or crosses half supply after it,
+       with tests/test_late_decisions.py.
    * - B2
      - With a 0.3 mV comparator and R1's noise halved, G2 leads at tt and ss and the peak stays
        near 79 to 80 dB at ss.

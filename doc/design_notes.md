@@ -320,6 +320,15 @@ The 64-clock check against a 50 ps maximum step was repeated on the joined desig
 | Clocks until the bitstreams part | 64 (never) | 64 (never) | 30 |
 | Largest v2 difference before parting | 28 µV | 26 µV | 132 µV |
 
+## Decisions after the last mark
+
+The marks sit at fixed times after each corner's PH1D edge, so a slower comparator or a moved edge can put a decision past them, where the 5 ns steps hold the latch at its metastable point and the run still ends normally. Every whole-modulator deck (modulator, sine, model_loop and loop_fit) now includes benches/late_decisions.spice after its own control block. It fails the run when, in any clock, the StrongARM outputs are on one side of half supply at the last mark, or either output crosses half supply between the last mark and the CLK fall, and also when no timepoint falls on the last mark of every clock. It prints decisions_after_last_mark, undecided_at_last_mark and marks_found.
+
+- 16 clocks of the modulator deck at tt and x = 0.4 on the schematics (`python3 -m penny_gauge.deck`, clocks cut by hand): no late or undecided clock, 17 marks found, 11 ones.
+- The same deck with the marks moved to end 0.6 ns before the PH1D edge: all 17 clocks undecided at the last mark, 95 crossings after it, exit 1, and 8 ones instead of 11.
+- 32 clocks at ss and ff, x = −0.4, on the schematics: no late or undecided clock.
+- tests/test_late_decisions.py runs the check on StrongARM outputs from sources: a decision before the mark passes, a decision after it and a crossing after it fail, a crossing after CLK falls (the reset) passes, and a missing timepoint on the mark fails.
+
 ## CPU seconds that moved with the host
 
 The CI run of commit 8a08a2b gave 186 to 209 s of CPU for a 256-clock modulator run. On the host of this work the same deck of that commit took 518 s with one other run beside it, and today's deck 581 s, so the host was about 2.6 times slower. With ten runs on eight cores, a 256-clock run of today's deck took 878 s instead of 581 s. A budget in CPU seconds therefore moved by 2.6 with the host and by 1.5 with the load, while the work itself had grown by 12 %, and on this host the whole CI would have been about 270 CPU-minutes.
@@ -329,4 +338,4 @@ The CI run of commit 8a08a2b gave 186 to 209 s of CPU for a 256-clock modulator 
 
 ## Operating point overflow at tt after the noise steps
 
-The CI run of commit 4357b0b failed density_m04 and model_agreement at tt, x = −0.4: the operating point of the loop deck stopped at "9.66e+193 out of range for ^" in a res_xhigh_po body of the drawn core, the same overflow that the gmin-stepping start already avoided at ff. The run went on and gave a density of 0.3086, but a run with an error line gives no figure. The decks now start from gmin stepping above 1.7 V, so at tt as well as ff, and ss keeps the plain start. Three-clock runs of the modulator deck at tt with that start, at x = −0.4, 0 and +0.4, gave no error line. The whole CI was not rerun with it before this change was submitted.
+The CI run of commit 4357b0b failed density_m04 and model_agreement at tt, x = −0.4: the operating point of the loop deck stopped at "9.66e+193 out of range for ^" in a res_xhigh_po body of the drawn core, the same overflow that the gmin-stepping start already avoided at ff. The run went on and gave a density of 0.3086, but a run with an error line gives no figure. The decks now start from gmin stepping above 1.7 V, so at tt as well as ff, and ss keeps the plain start. Three-clock runs of the modulator deck at tt with that start, at x = −0.4, 0 and +0.4, gave no error line. The whole CI on a clean clone of commit 3655949 then gave every density and agreement figure at tt, ss and ff with no error line.
