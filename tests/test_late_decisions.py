@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/late_decision.sp"
 
 
-
 def run(tmp_path, decision="10n", glitch="150n", mark_at="mark_last"):
     """ngspice on the case deck with the StrongARM outputs set by sources, from the project root."""
     if shutil.which("ngspice") is None:

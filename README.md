@@ -15,41 +15,41 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted core at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 8a08a2b on 2026-12-23, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS and exit 0. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`). The run-time report of that run gave 96.1 CPU-minutes over 293 ngspice runs, against the 150 it is held to. Earlier decks took 135.2 to 174.9 CPU-minutes on hosts of different speed and failed the budget on the slower ones; the cheaper timestep plan that fixed it is in doc/design_notes.md (Run-time budget with no margin).
+Every figure below is from `bash .ci/run` on a clean clone of commit 3655949 on 2026-12-24, with an empty HOME and shared/ beside it, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS and exit 0. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`, run on that clone in a fresh virtual environment after `make setup`). The run-time report of that run gave 95.7 reference CPU-minutes (112.7 CPU-minutes on the host) over 293 ngspice runs, against the 150 it is held to. The budget is counted from each run's Newton iterations and matrix size, because CPU seconds moved with the host (doc/design_notes.md, CPU seconds that moved with the host).
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|
-| Peak SNDR in the 10 kHz band | at least 72 dB (78 stretch) | 74.1 dB (ff), 76.1 (ss), 76.7 (tt) | model |
-| Model against transistors, ones density | within 0.015 | 0.0039 (ss and ff), 0.0000 (tt) | model and extracted |
-| Ones density at x = −0.4, 0, +0.4, 256 clocks | within 0.02 of (1 + x)/2 | 0.3125 (ss), 0.5039 (ff), 0.6953 (tt) | extracted |
-| Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.979 (tt) | extracted |
-| Power from 1.8 V | at most 80 µW (50 stretch) | 30.0 µW (tt) | extracted |
-| Comparator, 0.5 mV resolved | at most 80 ns at ss | 1.01 ns (ss) | schematic |
-| G2 gain through the core | 5.0 to 7.0 | 5.68 (ss), 5.79 (tt and ff) | extracted |
-| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 1.39 µs (ss) | extracted |
-| Test-mode count, 20 seeds, start states 0 to ±2 FS | 492 to 532 | 508 to 516 | model with extracted offsets |
-| Test-mode count with α at −40 C and 85 C resistance | 492 to 532 | 508 to 516 | model with extracted offsets |
+| Peak SNDR in the 10 kHz band, mean of 4 noise seeds | at least 72 dB (78 stretch) | 80.67 dB (tt), 80.94 (ss), 81.52 (ff) | model |
+| Model against transistors, ones density | within 0.015 | 0.0039 (tt), 0.0000 (ss and ff) | model and extracted |
+| Ones density at x = −0.4, 0, +0.4, 256 clocks | within 0.02 of (1 + x)/2 | 0.3086 (tt and ss), 0.5000 (every corner), 0.6914 (tt and ss) | extracted |
+| Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.976 (tt) | extracted |
+| Power from 1.8 V | at most 80 µW (50 stretch) | 40.3 µW (tt) | extracted |
+| Comparator, 0.5 mV resolved | at most 80 ns at ss | 3.69 ns (ss) | schematic |
+| G2 gain through the core | 5.0 to 7.0 | 5.67 (ss), 5.78 (tt and ff) | extracted |
+| Bias start-up, 1 µs and 100 µs ramps | at most 10 µs | 2.25 µs (ss) | extracted |
+| Test-mode count, 20 seeds, start states 0 to ±2 FS | 492 to 532 | 509 to 515 | model with extracted offsets |
+| Test-mode count with α at −40 C and 85 C resistance | 492 to 532 | 509 to 515 | model with extracted offsets |
 | Counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL in Icarus |
 | Counter setup and hold slack, routed, slow and fast | at least 0 | 152.6 ns, 0.104 ns | OpenROAD on sky130_fd_sc_hd |
 | Counter routing DRC and antenna violations | 0 | 0 | OpenROAD |
-| k2 of int2 | 0.12 to 0.15 (plan) | 0.131 to 0.134 | schematic |
-| G2 offset σ, 20 seeds | at most 2 mV (plan budget) | 1.68 mV (ff) | extracted |
-| Comparator offset σ, 20 seeds | at most 10 mV (plan budget) | 7.96 mV (ff) | schematic |
+| k2 of int2 | 0.12 to 0.15 (plan) | 0.129 to 0.133 | schematic |
+| G2 offset σ, 20 seeds | at most 2 mV (plan budget) | 1.66 mV (ff) | extracted |
+| Comparator offset σ, 20 seeds | at most 10 mV (plan budget) | 2.79 mV (ff) | schematic |
 
-The 78 dB stretch row of the SNDR is missed at every corner. The comparator's noise estimate (0.52 to 1.19 mV against the plan's 0.5 mV) is the source that sets it (doc/model.md).
+Both stretch rows are met. The peak SNDR reaches 80 dB at every corner after three noise steps: C1 doubled with R1 halved, G2 at twice the tail current with R2 halved and C2 doubled, and a quieter comparator whose pair integrates on 100 fF of MIM a drain (noise estimate 0.18, 0.14 and 0.23 mV at tt, ss and ff). A goal in signoff/penny_gauge.toml holds the worst corner at 80 dB. The four seeds at −1 dBFS gave 80.74, 80.27, 82.03 and 79.63 dB at tt, so a single record scatters by about ±1 dB. G2 is now the largest noise source (doc/model.md).
 
 Block figures:
 
-- Model fits in the same run (model bench): α1 = 0.0075, 0.0059 and 0.0097 at tt, ss and ff, k1 = 0.987, 0.992 and 0.989, α2 = 0.0131, 0.0106 and 0.0168, k2 = 0.171, 0.160 and 0.166 with a previous-bit share of 0.038, 0.033 and 0.034, G2 = 5.79, 5.68 and 5.79.
-- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4, 2026-12-23, on the decks of commit 8a08a2b): k1 = 0.991, 1.001 and 0.990 and a previous-bit term of −0.4 %, −0.9 % and −0.1 %, against a bar of half the old excess that ff misses (signoff/pending). On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
-- Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (int1_step) and 7.7 µV for C2b (int2_step), against 0.1 mV.
-- Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics. G2's output common mode at ff, 85 C and 1.62 V is 1.158 V, above the 1.15 V of the headroom budget.
+- Model fits in the same run (model bench): α1 = 0.0068, 0.0052 and 0.0089 at tt, ss and ff, k1 = 0.994, 0.995 and 0.996, α2 = 0.0126, 0.0080 and 0.0157, k2 = 0.136, 0.164 and 0.140 with a previous-bit share of 0.008, 0.008 and 0.007, G2 = 5.78, 5.67 and 5.78.
+- int1 in the loop (`make fit-k1 CORNER=..` on the extracted core, 128 clocks at x = 0.4, 2026-12-23, on the design of commit 43782ac): k1 = 0.9932, 0.9929 and 0.9949 at tt, ss and ff, against a bar of at least 0.993 that ss misses by 0.0001, inside the fit's standard error of 0.0013 (signoff/pending, after five recorded attempts). On the schematic the same fit gives k1 of 1.0006, 0.9993 and 1.0023.
+- Settling residues at the comparator input, where the rule holds (top plate isolated, comparator firing): at most 0.2 µV for C1 (`make bench-int1_step`, doc/design_notes.md) and 8.6 µV for C2b (int2_step in the CI run above), against 0.1 mV.
+- Crossings (ss at −40 C and 1.62 V with passives low, ff at 85 C and 1.62 V with passives typical and high) are in doc/crossings.md, from `make crossings` on the schematics after the noise steps. G2's output common mode at ff, 85 C and 1.62 V is 1.158 V, above the 1.15 V of the headroom budget.
 
 ## Drawn core
 
 ![Core layout](doc/core_layout.png)
 
-layout/core.tcl draws the core in Magic from the kit's own device cells: int1 (layout/int1.tcl), G2 (layout/g2.tcl) and its bias (layout/g2bias.tcl) as leaf cells, and the core cell that places them and draws the routes between them. C1p and C1n are one MIM array, with columns in the order P N N P and a ring of dummy units tied to the supplies. R1 and R2 are interleaved strips between dummies. The G2 pair is common-centroid with dummies and the bias mirror's 4:1 ratio is common-centroid, each inside a guard ring. The core's area is 89,763 µm² and its extracted wiring 2,971 fF (core.area_um2 and core.wiring_fF of the CI run above). `make layout` builds it under build/layout/ and runs `signoff run signoff/core.toml`, which holds DRC in KLayout and Magic, LVS in netgen and the G2 gain on the extracted core, and checks that a core whose int1 outputs cross on their way to G2 fails LVS. `make doc/core_layout.png` writes the picture above from the GDS.
+layout/core.tcl draws the core in Magic from the kit's own device cells: int1 (layout/int1.tcl), G2 (layout/g2.tcl) and its bias (layout/g2bias.tcl) as leaf cells, and the core cell that places them and draws the routes between them. C1p and C1n are one MIM array of 16 units a side, with columns in the order P N N P P N N P and a ring of dummy units tied to the supplies. R1 and R2 are interleaved strips between dummies. S1 and its dummy are mirrored between the NMOS and PMOS rows, so that each R1-to-S1 node couples equally to both C1 tops. The G2 pair is drawn as two common-centroid groups with dummies and the bias mirror's 4:1 ratio is common-centroid, each inside a guard ring. The core's area is 126,833 µm² and its extracted wiring 4,627 fF (core.area_um2 and core.wiring_fF of the CI run above). `make layout` builds it under build/layout/ and runs `signoff run signoff/core.toml`, which holds DRC in KLayout and Magic, LVS in netgen and the G2 gain on the extracted core, and checks that a core whose int1 outputs cross on their way to G2 fails LVS. `make doc/core_layout.png` writes the picture above from the GDS.
 
 ## Ports
 
@@ -87,7 +87,7 @@ make datasheet                             # doc/datasheet.md and its plots from
 make test                                  # what CI runs: unit tests, then signoff run on each configuration
 ```
 
-`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. A 256-clock run at tt and x = 0 took 104 s of CPU. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
+`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. The sign-off's 256-clock modulator deck at tt and x = 0, on the extracted core, took 237 s of CPU in the CI run above. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
 
 ## Tools
 
@@ -100,7 +100,7 @@ The project needs ngspice (45), xschem, Magic, netgen and KLayout (with its Pyth
 | xschem/ | leaf schematics: int1, g2, g2bias, int2, comparator, phasegen |
 | layout/ | Magic Tcl of the drawn core and its leaves, and the script of the layout picture |
 | spice/ | hand-written levels: core.spice (int1, G2, bias) and penny_gauge.spice (whole modulator) |
-| benches/ | ngspice testbenches; loop.spice holds the sources and start state shared by the whole-modulator benches |
+| benches/ | ngspice testbenches; loop.spice holds the sources, timestep marks and start state shared by the whole-modulator benches, and late_decisions.spice fails any of them whose StrongARM decides after the last mark |
 | penny_gauge/ | deck composer, bitstream density and sine fit, in-loop fit of int1, the Python model with its fits and SNDR, the test-mode and counter benches, datasheet writer, run-time report |
 | rtl/ | test-mode counter (tm_counter.sv) |
 | flow/ | the counter's OpenROAD flow: configuration, constraints and the script that reports slack and violations |

@@ -52,40 +52,40 @@ Each figure is the worst over the corners (or the statistic over the mismatch se
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| Peak SNDR in the 10 kHz band, model with extracted-core parameters | ≥ 72 dB | 74.07 dB at ff | model, extracted-core parameters | met |
-| Peak SNDR in the 10 kHz band, model (stretch) | ≥ 78 dB (stretch) | 74.07 dB at ff | model, extracted-core parameters | unmet (stretch) |
-| Ones density at -0.4 of full scale, transistors, 256 clocks | ≥ 0.28 and ≤ 0.32 | 0.3125 at ss xin=-0.4 | extracted | met |
-| Ones density at 0 of full scale, transistors, 256 clocks | ≥ 0.48 and ≤ 0.52 | 0.503906 at tt xin=0.0 | extracted | met |
-| Ones density at +0.4 of full scale, transistors, 256 clocks | ≥ 0.68 and ≤ 0.72 | 0.695312 at tt xin=0.4 | extracted | met |
-| Largest model-to-transistor difference of the three ones densities | ≤ 0.015 | 0.0039 at ss | model against extracted | met |
-| Recovered 5 kHz sine amplitude over input amplitude, transistors, 1024 clocks | ≥ 0.95 and ≤ 1.05 | 0.9785 at tt | extracted | met |
-| Power with phase generator, bias and reference charge, transistors | ≤ 80 uW | 29.9556 uW at tt | extracted | met |
-| Power, transistors (stretch) | ≤ 50 uW (stretch) | 29.9556 uW at tt | extracted | met (stretch) |
-| Comparator resolves 0.5 mV of either sign, schematic with wire loads | ≤ 80 ns | 1.0119 ns at ss | schematic | met |
-| G2 differential gain on the extracted core | ≥ 5 and ≤ 7 | 5.68215 at ss | extracted | met |
-| Bias current within 10 % of final, from the supply reaching 90 % | ≤ 10 us | 1.39 us at ss | extracted | met |
-| Test-mode count, untrimmed, model with mismatch offsets of G2 and the comparator | ≥ 492 and ≤ 532 | 516 at tt sample 8 | model, extracted-core parameters | met |
+| Peak SNDR in the 10 kHz band, model with extracted-core parameters | ≥ 72 dB | 80.67 dB at tt | model, extracted-core parameters | met |
+| Peak SNDR in the 10 kHz band, model (stretch) | ≥ 78 dB (stretch) | 80.67 dB at tt | model, extracted-core parameters | met (stretch) |
+| Ones density at -0.4 of full scale, transistors, 256 clocks | ≥ 0.28 and ≤ 0.32 | 0.308594 at tt xin=-0.4 | extracted | met |
+| Ones density at 0 of full scale, transistors, 256 clocks | ≥ 0.48 and ≤ 0.52 | 0.5 at tt xin=0.0 | extracted | met |
+| Ones density at +0.4 of full scale, transistors, 256 clocks | ≥ 0.68 and ≤ 0.72 | 0.691406 at tt xin=0.4 | extracted | met |
+| Largest model-to-transistor difference of the three ones densities | ≤ 0.015 | 0.0039 at tt | model against extracted | met |
+| Recovered 5 kHz sine amplitude over input amplitude, transistors, 1024 clocks | ≥ 0.95 and ≤ 1.05 | 0.976474 at tt | extracted | met |
+| Power with phase generator, bias and reference charge, transistors | ≤ 80 uW | 40.2503 uW at tt | extracted | met |
+| Power, transistors (stretch) | ≤ 50 uW (stretch) | 40.2503 uW at tt | extracted | met (stretch) |
+| Comparator resolves 0.5 mV of either sign, schematic with wire loads | ≤ 80 ns | 3.6936 ns at ss | schematic | met |
+| G2 differential gain on the extracted core | ≥ 5 and ≤ 7 | 5.6711 at ss | extracted | met |
+| Bias current within 10 % of final, from the supply reaching 90 % | ≤ 10 us | 2.25 us at ss | extracted | met |
+| Test-mode count, untrimmed, model with mismatch offsets of G2 and the comparator | ≥ 492 and ≤ 532 | 509 at tt sample 12 | model, extracted-core parameters | met |
 | Self-checking counter bench around the reference model | ≤ 0 | 0 at tt | RTL, Icarus | met |
 | Outputs that are unknown after reset, Icarus | ≤ 0 | 0 at tt | RTL, Icarus | met |
 | Counter setup slack, routed, slow and fast corners | ≥ 0 ns | 152.5828 ns at tt | routed, OpenROAD | met |
 | Counter hold slack, routed, slow and fast corners | ≥ 0 ns | 0.103925 ns at tt | routed, OpenROAD | met |
 | Routing DRC and antenna violations of the counter | ≤ 0 | 0 at tt | routed, OpenROAD | met |
-| Second feedback gain k2 = C2b/(C2a + C2b) from the int2 step bench, schematic | ≥ 0.12 and ≤ 0.15 | 0.131054 at ss | schematic | met |
-| G2 input-referred offset through the core, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 2 mV over 20 seeds | 1.682717 mV at ff, sigma of 20 samples | extracted | met |
-| Comparator input offset at G2's output common mode, clocked by phasegen, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 10 mV over 20 seeds | 7.955182 mV at ff, sigma of 20 samples | schematic | met |
-| Test-mode count, untrimmed, model with mismatch offsets and alpha scaled to -40 C and 85 C resistance, worst start state | ≥ 492 and ≤ 532 | 516 at tt sample 8 | model, extracted-core parameters | met |
+| Second feedback gain k2 = C2b/(C2a + C2b) from the int2 step bench, schematic | ≥ 0.12 and ≤ 0.15 | 0.128618 at ss | schematic | met |
+| G2 input-referred offset through the core, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 2 mV over 20 seeds | 1.655102 mV at ff, sigma of 20 samples | extracted | met |
+| Comparator input offset at G2's output common mode, clocked by phasegen, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 10 mV over 20 seeds | 2.790924 mV at ff, sigma of 20 samples | schematic | met |
+| Test-mode count, untrimmed, model with mismatch offsets and alpha scaled to -40 C and 85 C resistance, worst start state | ≥ 492 and ≤ 532 | 509 at tt sample 12 | model, extracted-core parameters | met |
 
-Figures from the sign-off run of 2026-12-23 09:11 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 8a08a2b).
+Figures from the sign-off run of 2026-12-24 00:39 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 3655949).
 
 ### Drawn core
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| G2 differential gain, extracted core | ≥ 5 and ≤ 7 | 5.68218 at ss | extracted | met |
+| G2 differential gain, extracted core | ≥ 5 and ≤ 7 | 5.67112 at ss | extracted | met |
 
-Figures from the sign-off run of 2026-12-23 08:50 UTC (`signoff run signoff/core.toml`, verdict PASS).
+Figures from the sign-off run of 2026-12-24 00:17 UTC (`signoff run signoff/core.toml`, verdict PASS).
 
-The core takes 89,763 µm² and carries 2,971 fF of wiring capacitance, from the same run.
+The core takes 126,833 µm² and carries 4,627 fF of wiring capacitance, from the same run.
 
 
 ## Open rows
@@ -94,15 +94,19 @@ These rows and parts are not met or not built yet, and stand in signoff/pending 
 
 | Item | Reason |
 |---|---|
-| int1_k1_extracted | k1 from the loop's own fit (make fit-k1, 128 clocks at x = 0.4) meets half of the old excess on the schematic (1.0006, 0.9993, 1.0023 at tt, ss, ff) but not on the extracted core after three attempts, each of which misses at one corner (attempt 1 at ss with 1.0221, attempt 3 at ff with 0.9902); attempt 1 (S1 at 1 um with R1-side dummies) gave k1 of 1.0098, 1.0221 and 1.0002 with previous-bit terms of -0.018, -0.028 and -0.009; attempt 2 (RP and RN risers 4 um apart and their tracks apart) gave 0.9677, 0.9733 and 0.9670 with -0.007, -0.014 and -0.002; attempt 3 (RP and RN on the tracks nearest the switches, after netlist trials showed that their coupling to their own C1 tops, not the node's size, lowers k1 by about 0.9 % per fF) gave 0.9910, 0.9998 and 0.9902 with -0.004, -0.009 and -0.001, which meets the bar at tt and ss but not at ff (at least 0.993); the 5 kHz sine gain on the extracted core at tt was 0.975 after attempt 1; with the present decks (5 ns maximum step, marks from 0.6 ns before PH1D to 1.8 ns after, chgtol 3e-14) make fit-k1 gives 0.9908, 1.0008 and 0.9900 at tt, ss and ff, which still misses at ff |
+| int1_k1_extracted | k1 from the loop's own fit (make fit-k1, 128 clocks at x = 0.4, extracted core) must be at least 0.993 at tt, ss and ff; best figures 0.9932, 0.9929 and 0.9949 at tt, ss and ff on the present design, so ss misses by 0.0001 (fit standard error 0.0013); attempts 1 to 3 on the 14 pF core (S1 at 1 um with R1-side dummies; RP and RN risers apart; RP and RN on the tracks nearest the switches) ended at 0.9910, 0.9998 and 0.9902; attempt 4 (C1 at 16 units a side, R1 at 64.4 um) gave 0.9928 at tt and 0.9925 at ff; attempt 5 (S1 mirrored and top-plate spurs, so each node couples equally to both tops) gave 0.9976, 1.0001 and 0.9962 with the old G2 and comparator, and with G2 at twice the pair width and the quieter comparator merged it gives the best figures above |
+| decimator | the sinc3 decimator (rtl/decimator.sv, its Python twin and bench) is not built yet; signoff/decimator.limits.toml is kept equal to the lock and is included in penny_gauge.toml once the decimator exists |
+| comparator | not drawn yet: the locked comparator_resolve row on the extracted comparator (signoff/comparator.limits.toml) has no configuration until layout/comparator.tcl exists; the schematic row in penny_gauge.toml is met |
+| int2 | not drawn yet: signoff/int2.limits.toml has no configuration until layout/int2.tcl exists; k2 is held on the schematic in penny_gauge.toml |
+| phasegen | not drawn yet: signoff/phasegen.limits.toml has no configuration until layout/phasegen.tcl exists |
 
 ## Curves
 
-Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-23 09:11 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 8a08a2b), with records of 65536 clocks.
+Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-24 00:39 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 3655949), with records of 65536 clocks.
 
 ![SNDR against input amplitude](datasheet_sndr.png)
 
-![Output spectrum at peak SNDR, ff, -3 dBFS](datasheet_spectrum.png)
+![Output spectrum at peak SNDR, tt, -1 dBFS](datasheet_spectrum.png)
 
 ![Ones density against input, model and transistors](datasheet_density.png)
 
