@@ -15,7 +15,7 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 The core (int1, G2 and its bias) is drawn, and every sign-off run simulates its extracted layout with capacitance. int2, the comparator and phasegen are simulated from their schematics with estimated wire loads. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted core at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 3655949 on 2026-12-24, with an empty HOME and shared/ beside it, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS and exit 0. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`, run on that clone in a fresh virtual environment after `make setup`). The run-time report of that run gave 95.7 reference CPU-minutes (112.7 CPU-minutes on the host) over 293 ngspice runs, against the 150 it is held to. The budget is counted from each run's Newton iterations and matrix size, because CPU seconds moved with the host (doc/design_notes.md, CPU seconds that moved with the host).
+Every figure below is from `bash .ci/run` on a clean clone of commit 6b0c727 on 2026-12-24, with an empty HOME and shared/ beside it, which ended with signoff/core.toml and signoff/penny_gauge.toml both at SIGNOFF PASS and exit 0. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`, run on that clone in a fresh virtual environment after `make setup`). The run-time report of that run gave 95.7 reference CPU-minutes (122.3 CPU-minutes on the host) over 293 ngspice runs, against the 150 it is held to, and the earlier run of commit 3655949, before the late-decision check, gave the same figures. In all 22 whole-modulator runs the StrongARM decided before the last timestep mark of every clock. The budget is counted from each run's Newton iterations and matrix size, because CPU seconds moved with the host (doc/design_notes.md, CPU seconds that moved with the host).
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|
@@ -87,7 +87,7 @@ make datasheet                             # doc/datasheet.md and its plots from
 make test                                  # what CI runs: unit tests, then signoff run on each configuration
 ```
 
-`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. The sign-off's 256-clock modulator deck at tt and x = 0, on the extracted core, took 237 s of CPU in the CI run above. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
+`make sim` writes the deck, log and bitstream under build/sim/ and prints the ones density and power. It simulates every block from its schematic, the drawn core too, while the sign-off runs use the core's extraction. The sign-off's 256-clock modulator deck at tt and x = 0, on the extracted core, took 268 s of CPU in the CI run above. `make bench-NAME CORNER=..` runs one block bench from benches/, and `make review-r1` runs the start-state check of the design review.
 
 ## Tools
 

@@ -75,7 +75,7 @@ Each figure is the worst over the corners (or the statistic over the mismatch se
 | Comparator input offset at G2's output common mode, clocked by phasegen, sigma of 20 mismatch seeds (budget of the test-mode window) | sigma ≤ 10 mV over 20 seeds | 2.790924 mV at ff, sigma of 20 samples | schematic | met |
 | Test-mode count, untrimmed, model with mismatch offsets and alpha scaled to -40 C and 85 C resistance, worst start state | ≥ 492 and ≤ 532 | 509 at tt sample 12 | model, extracted-core parameters | met |
 
-Figures from the sign-off run of 2026-12-24 00:39 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 3655949).
+Figures from the sign-off run of 2026-12-24 01:25 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 6b0c727).
 
 ### Drawn core
 
@@ -83,7 +83,7 @@ Figures from the sign-off run of 2026-12-24 00:39 UTC (`signoff run signoff/penn
 |---|---|---|---|---|
 | G2 differential gain, extracted core | ≥ 5 and ≤ 7 | 5.67112 at ss | extracted | met |
 
-Figures from the sign-off run of 2026-12-24 00:17 UTC (`signoff run signoff/core.toml`, verdict PASS).
+Figures from the sign-off run of 2026-12-24 01:00 UTC (`signoff run signoff/core.toml`, verdict PASS).
 
 The core takes 126,833 µm² and carries 4,627 fF of wiring capacitance, from the same run.
 
@@ -102,7 +102,7 @@ These rows and parts are not met or not built yet, and stand in signoff/pending 
 
 ## Curves
 
-Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-24 00:39 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 3655949), with records of 65536 clocks.
+Model curves use the parameters that the model bench fitted at each corner in the sign-off run of 2026-12-24 01:25 UTC (`signoff run signoff/penny_gauge.toml`, verdict PASS, commit 6b0c727), with records of 65536 clocks.
 
 ![SNDR against input amplitude](datasheet_sndr.png)
 

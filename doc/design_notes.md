@@ -328,6 +328,7 @@ The marks sit at fixed times after each corner's PH1D edge, so a slower comparat
 - The same deck with the marks moved to end 0.6 ns before the PH1D edge: all 17 clocks undecided at the last mark, 95 crossings after it, exit 1, and 8 ones instead of 11.
 - 32 clocks at ss and ff, x = −0.4, on the schematics: no late or undecided clock.
 - tests/test_late_decisions.py runs the check on StrongARM outputs from sources: a decision before the mark passes, a decision after it and a crossing after it fail, a crossing after CLK falls (the reset) passes, and a missing timepoint on the mark fails.
+- The CI run of commit 6b0c727 ran the check in all 22 whole-modulator runs (9 modulator, 1 sine, 9 agreement, 3 model fits): no late or undecided clock, a mark found in every clock, and every figure equal to that of the run before the check.
 
 ## CPU seconds that moved with the host
 
@@ -338,4 +339,4 @@ The CI run of commit 8a08a2b gave 186 to 209 s of CPU for a 256-clock modulator 
 
 ## Operating point overflow at tt after the noise steps
 
-The CI run of commit 4357b0b failed density_m04 and model_agreement at tt, x = −0.4: the operating point of the loop deck stopped at "9.66e+193 out of range for ^" in a res_xhigh_po body of the drawn core, the same overflow that the gmin-stepping start already avoided at ff. The run went on and gave a density of 0.3086, but a run with an error line gives no figure. The decks now start from gmin stepping above 1.7 V, so at tt as well as ff, and ss keeps the plain start. Three-clock runs of the modulator deck at tt with that start, at x = −0.4, 0 and +0.4, gave no error line. The whole CI on a clean clone of commit 3655949 then gave every density and agreement figure at tt, ss and ff with no error line.
+The CI run of commit 4357b0b failed density_m04 and model_agreement at tt, x = −0.4: the operating point of the loop deck stopped at "9.66e+193 out of range for ^" in a res_xhigh_po body of the drawn core, the same overflow that the gmin-stepping start already avoided at ff. The run went on and gave a density of 0.3086, but a run with an error line gives no figure. The decks now start from gmin stepping above 1.7 V, so at tt as well as ff, and ss keeps the plain start. Three-clock runs of the modulator deck at tt with that start, at x = −0.4, 0 and +0.4, gave no error line. The whole CI on clean clones of commits 3655949 and 6b0c727 then gave every density and agreement figure at tt, ss and ff with no error line.

@@ -59,7 +59,7 @@ The design carries three noise steps: C1 doubled to 16 units a side with R1 halv
 | G_comp | 1015 /V | 1411 /V | 752 /V |
 | Peak SNDR estimate, mean of 4 seeds (level) | 80.53 dB (−1 dBFS) | 80.94 dB (−1 dBFS) | 81.52 dB (−1 dBFS) |
 
-Every corner reaches 80 dB, and a goal in signoff/penny_gauge.toml holds the worst corner there. The CI run of commit 3655949 (2026-12-24) fitted the same parameters to the digits above and gave 80.67, 80.94 and 81.52 dB, because one tt seed moved from 81.47 to 82.03 dB. The four seeds at tt gave 80.74, 80.27, 81.47 and 79.63 dB at −1 dBFS, so a single record scatters by about ±1 dB. The peak sits at the top of the sweep at every corner, so the loop is limited by noise, not by overload, up to −1 dBFS. The comparator's estimate is at most 0.23 mV, under the 0.3 mV that the 80 dB budget allows it. Before the noise steps the same bench gave 76.7, 76.1 and 74.1 dB with e_c of 0.82, 0.52 and 1.19 mV (CI run of commit 8a08a2b).
+Every corner reaches 80 dB, and a goal in signoff/penny_gauge.toml holds the worst corner there. The CI runs of commits 3655949 and 6b0c727 (2026-12-24) fitted the same parameters to the digits above and gave 80.67, 80.94 and 81.52 dB, because one tt seed moved from 81.47 to 82.03 dB. The four seeds at tt gave 80.74, 80.27, 81.47 and 79.63 dB at −1 dBFS, so a single record scatters by about ±1 dB. The peak sits at the top of the sweep at every corner, so the loop is limited by noise, not by overload, up to −1 dBFS. The comparator's estimate is at most 0.23 mV, under the 0.3 mV that the 80 dB budget allows it. Before the noise steps the same bench gave 76.7, 76.1 and 74.1 dB with e_c of 0.82, 0.52 and 1.19 mV (CI run of commit 8a08a2b).
 
 The int2 fit from the single 128-clock loop run is poorly conditioned between β2, k2_previous and the constant, and at ss it gives β2 above 1, which a passive integrator cannot have. The peak SNDR hardly depends on it: with β2 set to 1 − α2 the same parameters give 81.54, 80.99 and 81.89 dB, and with β1 also at 1 − α1 82.10, 81.58 and 82.17 dB (run of the model's sweep over −4 to −1 dBFS on the parameters above). The fitted values are therefore the conservative ones.
 
@@ -108,7 +108,7 @@ At ff, α ×1.37 reaches α1 = 0.0123, past the silicon range. Small k2 fails fi
 
 ## Agreement
 
-The agreement bench (`signoff sim signoff/penny_gauge.toml agreement --corner ..`) runs the modulator deck at x = −0.4, 0 and +0.4 for 256 clocks on the extracted core, with per-clock samples of v1, v2 and DOUT added to each run, plus the G2 sweep and the comparator offset deck. It fits the model from those five runs alone, runs the model from the same start, noise off because the transistors are silent in transient, and prints the largest density difference with each pair beside it. In the fit over three inputs, the DC level of v2 follows x by about 0.6 %, which gets a column of its own so that β2 stays below 1, and the model leaves that term out. The table is from the CI run of commit 3655949.
+The agreement bench (`signoff sim signoff/penny_gauge.toml agreement --corner ..`) runs the modulator deck at x = −0.4, 0 and +0.4 for 256 clocks on the extracted core, with per-clock samples of v1, v2 and DOUT added to each run, plus the G2 sweep and the comparator offset deck. It fits the model from those five runs alone, runs the model from the same start, noise off because the transistors are silent in transient, and prints the largest density difference with each pair beside it. In the fit over three inputs, the DC level of v2 follows x by about 0.6 %, which gets a column of its own so that β2 stays below 1, and the model leaves that term out. The table is from the CI runs of commits 3655949 and 6b0c727, which gave the same densities.
 
 | x | Transistors, tt | Model, tt | Transistors, ss | Model, ss | Transistors, ff | Model, ff |
 |---|---|---|---|---|---|---|
@@ -116,4 +116,4 @@ The agreement bench (`signoff sim signoff/penny_gauge.toml agreement --corner ..
 | 0 | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 | 0.5000 |
 | +0.4 | 0.6914 | 0.6953 | 0.6914 | 0.6914 | 0.6953 | 0.6953 |
 
-The largest difference is 0.0039 (one count in 256) at tt and none at ss and ff, against the 0.015 of the specification. Before the noise steps the CI run of commit 8a08a2b gave 0.0000 at tt and 0.0039 at ss and ff. Each modulator run took 223 to 236 s of CPU at tt in the run above.
+The largest difference is 0.0039 (one count in 256) at tt and none at ss and ff, against the 0.015 of the specification. Before the noise steps the CI run of commit 8a08a2b gave 0.0000 at tt and 0.0039 at ss and ff. Each modulator run took 234 to 256 s of CPU at tt in the run of commit 6b0c727.
