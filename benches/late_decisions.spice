@@ -3,7 +3,7 @@
 * metastable point and a decision need not follow v2. The run therefore fails when, in any clock,
 * the StrongARM outputs are still on one side of half supply at the last mark, or either output
 * crosses half supply between the last mark and the end of phase 1. The last mark is a PWL
-* breakpoint, so a timepoint falls on it in every clock, and the run also fails when one is missing.
+* breakpoint, so a timepoint falls on it in every clock, and the run also fails unless exactly one does.
 .save v(xcomp.outp_n) v(xcomp.outn_n)
 .csparam last_mark={mark_last - clk_delay}
 .control
@@ -31,8 +31,8 @@ let decisions_after_last_mark = nint(mean(late)*length(late))
 echo "decisions_after_last_mark = $&decisions_after_last_mark"
 echo "undecided_at_last_mark = $&undecided_at_last_mark"
 echo "marks_found = $&marks_found"
-if marks_found lt (clocks + 1)
-  echo "Error: a timepoint on the last mark was found in $&marks_found clocks, not in all of them"
+if marks_found ne (clocks + 1)
+  echo "Error: $&marks_found timepoints on the last mark, not one in each clock"
   quit 1
 end
 if (decisions_after_last_mark + undecided_at_last_mark) gt 0

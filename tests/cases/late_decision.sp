@@ -10,8 +10,8 @@ StrongARM outputs from sources, for the late-decision check of the loop decks
 * outp_n falls at the decision time after each CLK rise and returns at 100 ns. outn_n stays high
 * but for a dip through half supply at the glitch time.
 .subckt comparator_stub
-Voutp outp_n 0 pulse(1.8 0 {50n + ${decision}} 0.2n 0.2n {100n - ${decision}} 200n)
-Voutn outn_n 0 pulse(1.8 0.5 {50n + ${glitch}} 0.2n 0.2n 1n 200n)
+Voutp outp_n 0 pulse(1.8 0 {clk_delay + ${decision}} 0.2n 0.2n {100n - ${decision}} 200n)
+Voutn outn_n 0 pulse(1.8 0.5 {clk_delay + ${glitch}} 0.2n 0.2n 1n 200n)
 .ends
 xcomp comparator_stub
 

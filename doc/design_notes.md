@@ -322,13 +322,13 @@ The 64-clock check against a 50 ps maximum step was repeated on the joined desig
 
 ## Decisions after the last mark
 
-The marks sit at fixed times after each corner's PH1D edge, so a slower comparator or a moved edge can put a decision past them, where the 5 ns steps hold the latch at its metastable point and the run still ends normally. Every whole-modulator deck (modulator, sine, model_loop and loop_fit) now includes benches/late_decisions.spice after its own control block. It fails the run when, in any clock, the StrongARM outputs are on one side of half supply at the last mark, or either output crosses half supply between the last mark and the CLK fall, and also when no timepoint falls on the last mark of every clock. It prints decisions_after_last_mark, undecided_at_last_mark and marks_found.
+The marks sit at fixed times after each corner's PH1D edge, so a slower comparator or a moved edge can put a decision past them, where the 5 ns steps hold the latch at its metastable point and the run still ends normally. Every whole-modulator deck (modulator, sine, model_loop and loop_fit) now includes benches/late_decisions.spice after its own control block. It fails the run when, in any clock, the StrongARM outputs are on one side of half supply at the last mark, or either output crosses half supply between the last mark and the CLK fall, and also unless exactly one timepoint falls on the last mark of each clock (every CI run found exactly one). It prints decisions_after_last_mark, undecided_at_last_mark and marks_found.
 
 - 16 clocks of the modulator deck at tt and x = 0.4 on the schematics (`python3 -m penny_gauge.deck`, clocks cut by hand): no late or undecided clock, 17 marks found, 11 ones.
 - The same deck with the marks moved to end 0.6 ns before the PH1D edge: all 17 clocks undecided at the last mark, 95 crossings after it, exit 1, and 8 ones instead of 11.
 - 32 clocks at ss and ff, x = −0.4, on the schematics: no late or undecided clock.
 - tests/test_late_decisions.py runs the check on StrongARM outputs from sources: a decision before the mark passes, a decision after it and a crossing after it fail, a crossing after CLK falls (the reset) passes, and a missing timepoint on the mark fails.
-- The CI run of commit 6b0c727 ran the check in all 22 whole-modulator runs (9 modulator, 1 sine, 9 agreement, 3 model fits): no late or undecided clock, a mark found in every clock, and every figure equal to that of the run before the check.
+- The CI run of commit 6b0c727 ran the check in all 22 whole-modulator runs (9 modulator, 1 sine, 9 agreement, 3 model fits): no late or undecided clock, exactly one timepoint on the last mark of every clock, and every figure equal to that of the run before the check.
 
 ## CPU seconds that moved with the host
 
