@@ -47,6 +47,30 @@ while k <= clocks
   let k = k + 1
 end
 
+* DOUT CHANGE AFTER THE CLK RISE
+* pg_digital's input delay on BIT_IN is taken from these two figures. Each crossing of half supply
+* is interpolated between its two timepoints, and the first clock is left out.
+let dout = v(DOUT) - supply/2
+let dout_points = length(time)
+let dout_t0 = time[0,dout_points-2]
+let dout_t1 = time[1,dout_points-1]
+let dout_d0 = dout[0,dout_points-2]
+let dout_d1 = dout[1,dout_points-1]
+let dout_crossing = ((dout_d0*dout_d1) lt 0)*(dout_t0 gt (clk_start + period))
+let dout_slope = (dout_d0 - dout_d1)*dout_crossing + 1 - dout_crossing
+let dout_time = dout_t0 + (dout_t1 - dout_t0)*dout_crossing*dout_d0/dout_slope
+let dout_delay = dout_time - clk_start - period*floor((dout_time - clk_start)/period)
+let dout_changes = nint(mean(dout_crossing)*length(dout_crossing))
+if dout_changes eq 0
+  echo "Error: DOUT never changed after the first clock"
+  quit 1
+end
+let dout_delay_max_ns = 1e9*vecmax(dout_crossing*dout_delay)
+let dout_delay_min_ns = 1e9*vecmin(dout_crossing*dout_delay + (1 - dout_crossing)*period)
+echo "dout_changes = $&dout_changes"
+echo "dout_delay_min_ns = $&dout_delay_min_ns"
+echo "dout_delay_max_ns = $&dout_delay_max_ns"
+
 * POWER OVER WHOLE CLOCKS
 let start = clk_start
 let stop = clk_start + period*clocks

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 specification and the plan alone. A second review of the plan added three cases (S1 to S3), a
 review of the first circuit added eleven (A1 to A11), a review of the plan beyond the
 specification added five (B1 to B5), a review of the decimator plan five more (D1 to D5) and a
-review of the power-down and macro plan two (E1 and E2, of which E2 is not built yet). C1 and C2
+review of the power-down and macro plan two (E1 and E2, of which E2 is not built yet). C1 to C3
 were met in our own runs. Each row below gives the failing case, its severity, the fix that went
 into the design or the reason there is none, and the run or test that covers it. Figures come from
 the extracted cells with estimated routes between them where a row does not name an earlier
@@ -237,6 +237,11 @@ design.
      - A density of 0 at one corner, from the start state alone
      - G2's outputs start by .ic on the C2 tops, which S3 joins them to at the start.
      - The density rows at ss in CI.
+   * - C3
+     - The peak SNDR tone sat at half the band, so its harmonics fell outside it.
+     - The 72 dB row blind to distortion
+     - Tone at 0.3 of the band, 64 seeds. The ss peak is 72.24 dB, and the 80 dB goal is missed.
+     - The model bench and its standard-error row.
    * - B1
      - The loop decks placed their 0.1 ns timestep marks from 0.6 ns before the φ1d edge to 1.8 ns
        after it. The quieter comparator integrates for 0.9 to 1.5 ns and resolves 10 µV 2.3 to
@@ -258,8 +263,8 @@ design.
      - The 80 dB aim cannot close with the comparator and R1 alone
      - G2 runs at twice the tail current with R2 halved, the pair twice as wide and C2 doubled,
        which halves its noise power at the same gm·R2, common mode and α2. The peak SNDR is the
-       mean of four noise seeds at the best level of the sweep, with each seed printed, and a goal
-       holds it at 80 dB or more.
+       mean of the noise seeds at the best level of the sweep, with each seed printed. Its goal
+       of 80 dB is now missed through distortion (C3) and stands in signoff/pending.
      - The model bench at tt, ss and ff in CI, ``make model-noise`` for each source alone, and the
        goal on spec.sndr_peak in signoff/penny_gauge.toml.
    * - B3

@@ -16,8 +16,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold is repaired to 0.1 ns, so that the margin survives the final extraction. The inputs have no
-# minimum delay, so every input path gets delay cells.
+# Hold is repaired to 0.1 ns, so that the margin survives the final extraction. Every input but
+# BIT_IN has no minimum delay, so those input paths get delay cells.
 export HOLD_SLACK_MARGIN = 0.1
 
 # CELLS

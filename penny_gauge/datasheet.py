@@ -23,6 +23,9 @@ DRAWN_CELLS = ("core", "int2", "comparator", "phasegen")
 CELL_TITLES = {"core": "Drawn core (int1, G2 and its bias)", "int2": "Second integrator",
                "comparator": "Comparator", "phasegen": "Phase generator"}
 LOGIC_BENCHES = {"counter": "RTL, Icarus", "decimator": "RTL against its twin, Icarus", "flow": "pg_digital routed, OpenROAD"}
+# The logic rows sit at tt in the limits only because they need a corner name
+LOGIC_CONDITIONS = {"counter": "in Icarus", "decimator": "in Icarus",
+                    "flow": "worst of the slow (ss, 1.60 V, −40 C) and fast (ff, 1.95 V, −40 C) Liberty corners"}
 DENSITY_INPUTS = np.linspace(-0.8, 0.8, 33)
 
 PORTS = [
@@ -36,7 +39,7 @@ PORTS = [
 
 DIGITAL_PORTS = [
     ("CLK, RST_N", "input", "modulator clock, asynchronous reset (low)"),
-    ("BIT_IN", "input", "DOUT of the modulator"),
+    ("BIT_IN", "input", "DOUT of the modulator, timed as arriving 99 to 105 ns after CLK rises"),
     ("OSR[1:0]", "input", "decimation ratio R = 128, 256, 512 or 1024"),
     ("CAL", "input", "offset calibration, raised together with TM"),
     ("PD", "input", "the modulator's power-down, held low until power-down is built"),
@@ -117,10 +120,14 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
+SWEEP_FIGURES = ("sndr_tone_hz", "sndr_peak_db", "sndr_peak_standard_error_db", "sndr_peak_level_dbfs",
+                 "max_stable_dbfs", "dynamic_range_db")
+
+
 def word_figures(run_folder):
-    """The word figures that the model bench printed at each corner of the run."""
+    """The modulator's sweep figures and the word figures that the model bench printed at each corner."""
     names = [f"word_sndr_r{r}_{unit}" for r in decimator.RATIOS for unit in ("db", "level_dbfs")]
-    names += ["word_gain_error_pct", "word_inl_ppm", "word_slope_zero_pct"]
+    names += ["word_gain_error_pct", "word_inl_ppm", "word_slope_zero_pct", *SWEEP_FIGURES]
     found = {}
     for corner in CORNERS:
         log = pathlib.Path(run_folder) / "spec" / "model" / corner / "command.log"
@@ -166,6 +173,9 @@ def results_table(rows, items, values, run):
             figure, status = "not run", "open"
         else:
             figure = re.sub(r" \(at (least|most) [^)]*\)", "", item["text"].split(";")[0])
+            bench = row["figure"].split(".")[0]
+            if bench in LOGIC_CONDITIONS:
+                figure = re.sub(r" at tt$", f", {LOGIC_CONDITIONS[bench]}", figure)
             status = {"pass": "met"}.get(item["status"], "unmet")
             if row.get("stretch"):
                 status += " (stretch)"
@@ -197,6 +207,18 @@ def transistor_densities(values):
     return points
 
 
+def sweep_table(found):
+    lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    for label, name, text in (
+            ("Peak SNDR", "sndr_peak_db", "{:.2f} dB"),
+            ("Standard error of the peak", "sndr_peak_standard_error_db", "{:.3f} dB"),
+            ("Level of the peak", "sndr_peak_level_dbfs", "{:+.1f} dBFS"),
+            ("Maximum stable amplitude", "max_stable_dbfs", "{:+.1f} dBFS"),
+            ("Dynamic range", "dynamic_range_db", "{:.1f} dB")):
+        lines.append(f"| {label} | " + " | ".join(text.format(found[corner][name]) for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def word_table(found, fclk):
     lines = ["| OSR | R | Band | Peak SNDR of DATA, tt / ss / ff | At |", "|---|---|---|---|---|"]
     for osr, r in enumerate(decimator.RATIOS):
@@ -226,6 +248,8 @@ def plots(parameters, values, folder, found):
         sndrs, best = model.sweep(p)
         peaks[corner] = best
         axes.plot(model.SWEEP_DBFS, sndrs, marker="o", label=f"{corner}, peak {best[1]:.1f} dB")
+    tone = spectrum.coherent_frequency(parameters["tt"].fclk, model.SWEEP_CLOCKS, model.BAND, model.TONE_FRACTION)
+    axes.set_title(f"{tone / 1e3:.2f} kHz tone, mean of {len(model.NOISE_SEEDS)} seeds")
     axes.set_xlabel("Input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 10 kHz (dB)")
     axes.grid(True, alpha=0.3)
@@ -248,7 +272,8 @@ def plots(parameters, values, folder, found):
     axes.axvline(model.BAND, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power relative to the tone (dB)")
-    axes.set_title(f"{worst}, {level:g} dBFS, SNDR {sndr:.1f} dB, {bits.size} clocks")
+    axes.set_title(f"{worst}, {tone / 1e3:.2f} kHz at {level:g} dBFS, one seed, SNDR {sndr:.1f} dB, "
+                   f"{bits.size} clocks", fontsize=10)
     axes.set_ylim(-160, 5)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -368,12 +393,22 @@ def write(args):
     if any("schematic" in row.get("about", "") for row in rows.values()):
         text.append("\nThe words of the locked rows were written before every cell was drawn. Where a row "
                     "says schematic, its figure is from the extracted cells, as the source column says.\n")
+    text.append("\n## Modulator SNDR\n")
+    tone = found["tt"]["sndr_tone_hz"]
+    text.append(
+        f"The SNDR of the bitstream in the 10 kHz band comes from the model's amplitude sweep of a {tone / 1e3:.2f} kHz "
+        f"tone, at {model.TONE_FRACTION:g} of the band, so that its second and third harmonics fall inside the "
+        f"band and count. Each level is the mean of {len(model.NOISE_SEEDS)} noise seeds over "
+        f"{model.SWEEP_CLOCKS} clocks, as the model bench printed it in {run}. The maximum stable amplitude is "
+        "the highest level above the peak whose SNDR, and that of every level between, stays within 6 dB of "
+        "the peak, and the dynamic range runs from there down to the level extrapolated to 0 dB from −40 dBFS.\n")
+    text.append(sweep_table(found))
     text.append("\n## Decimated word\n")
     text.append(
         "DATA is read from the model at each corner's fitted parameters through the decimator's bit-exact twin "
         f"(penny_gauge/word.py), as the model bench printed it in {run}. The SNDR is the mean of "
-        f"{len(model.NOISE_SEEDS)} noise seeds at the best level of a sweep to +1 dBFS, with the tone at "
-        f"{word.TONE_FRACTION:g} of the band, so that its second and third harmonics count. R = 128 and 1024 "
+        f"{len(model.QUICK_SEEDS)} noise seeds at the best level of a sweep to +1 dBFS, with the tone at "
+        f"{model.TONE_FRACTION:g} of the band, so that its second and third harmonics count. R = 128 and 1024 "
         f"have records of their own ({word.RECORD_WORDS[0]} and {word.RECORD_WORDS[3]} words), and R = 256 and "
         "512 are read from the R = 1024 records over the same span, with the same tone. Each DC input is the mean of "
         f"{word.DC_WORDS} words at R = 1024 after the loop settled, and INL is in ppm of the full-scale range "

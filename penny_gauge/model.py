@@ -20,12 +20,19 @@ from penny_gauge.measure import MeasureError, read_figures
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 NOISE_SEED = 20261223
-# The peak SNDR is the mean over these records, so that one lucky noise record cannot carry it.
-NOISE_SEEDS = (NOISE_SEED, 20261224, 20261225, 20261226)
+# The peak SNDR is the mean over these records, so that one lucky noise record cannot carry it. One
+# record scatters by about 0.6 dB, and 64 keep the standard error of the mean near 0.07 dB, under the
+# 0.1 dB that the margin of the 72 dB row at ss allows. The word's figures and the sweeps outside
+# sign-off take the first four.
+NOISE_SEEDS = tuple(range(NOISE_SEED, NOISE_SEED + 64))
+QUICK_SEEDS = NOISE_SEEDS[:4]
 BAND = 10e3
+# The tone sits at 0.3 of the band, so that its second and third harmonics fall inside the band and
+# count as distortion. At half the band both lie outside and the SNDR is in effect an SNR.
+TONE_FRACTION = 0.3
 SWEEP_CLOCKS = 65536
-SWEEP_DBFS = (-40.0, -20.0, -12.0, -9.0, -7.0, -6.0, -5.0, -4.0,
-              -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0)
+SWEEP_DBFS = (-40.0, -20.0, -12.0, -10.0, -9.0, -8.0, -7.5, -7.0, -6.5, -6.0, -5.5, -5.0, -4.5, -4.0,
+              -3.5, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0)
 AGREEMENT_INPUTS = (-0.4, 0.0, 0.4)
 AGREEMENT_CLOCKS = 256
 NOISE_SOURCES = ("int1", "int2", "comparator")
@@ -110,25 +117,28 @@ def simulate(parameters, x, start_bit=1, v1_start=0.0, v2_start=0.0, seed=NOISE_
         int1[level] = (beta.tolist(), drive.tolist())
     beta_one, drive_one = int1[1.0]
     beta_zero, drive_zero = int1[-1.0]
-    e1 = e1.tolist()
 
-    bits = np.empty(clocks, dtype=np.int8)
-    v2_trace = np.empty(clocks)
+    # The loop runs on plain floats, which give the same doubles as NumPy scalars in about half the time
+    e1, e2, ec = e1.tolist(), e2.tolist(), ec.tolist()
+    beta2, alpha2, offset_g2, v_limit, offset_comparator = (
+        p.beta2, p.alpha2, p.offset_g2, p.v_limit, p.offset_comparator)
+    signs = [0.0] * clocks
+    v2_trace = [0.0] * clocks
     sign_previous = 1.0 if start_bit else -1.0
     v1 = v1_start
-    v2 = p.beta2 * v2_start + p.alpha2 * (
-        gain * tanh((v1 + p.offset_g2) / p.v_limit) - feedback2 * sign_previous) + e2[clocks]
+    v2 = beta2 * v2_start + alpha2 * (
+        gain * tanh((v1 + offset_g2) / v_limit) - feedback2 * sign_previous) + e2[clocks]
     for n in range(clocks):
-        sign = 1.0 if v2 + p.offset_comparator + ec[n] > 0 else -1.0
+        sign = 1.0 if v2 + offset_comparator + ec[n] > 0 else -1.0
         if sign_previous > 0:
             v1 = beta_one[n] * v1 + drive_one[n] + e1[n]
         else:
             v1 = beta_zero[n] * v1 + drive_zero[n] + e1[n]
-        v2 = p.beta2 * v2 + p.alpha2 * (gain * tanh((v1 + p.offset_g2) / p.v_limit) - feedback2 * sign) + e2[n]
-        bits[n] = sign > 0
+        v2 = beta2 * v2 + alpha2 * (gain * tanh((v1 + offset_g2) / v_limit) - feedback2 * sign) + e2[n]
+        signs[n] = sign
         v2_trace[n] = v2
         sign_previous = sign
-    return bits, v2_trace
+    return (np.array(signs) > 0).astype(np.int8), np.array(v2_trace)
 
 
 def comparator_gain(bits, v2):
@@ -144,7 +154,7 @@ def density(parameters, xin, clocks=AGREEMENT_CLOCKS, start_bit=1):
 
 
 def sine_sndr(parameters, dbfs, clocks=SWEEP_CLOCKS, seed=NOISE_SEED, band=BAND):
-    fsig = spectrum.coherent_frequency(parameters.fclk, clocks, band)
+    fsig = spectrum.coherent_frequency(parameters.fclk, clocks, band, TONE_FRACTION)
     amplitude = parameters.vr * 10 ** (dbfs / 20)
     phase = 2 * math.pi * fsig / parameters.fclk * np.arange(1, clocks + 1)
     bits, v2 = simulate(parameters, amplitude * np.sin(phase), seed=seed)
@@ -161,6 +171,14 @@ def sweep(parameters, levels=SWEEP_DBFS, clocks=SWEEP_CLOCKS, band=BAND, seeds=N
     """Mean SNDR over the seeds at each input level (dBFS), and the peak of those means."""
     means = [float(np.mean(row)) for row in sweep_seeds(parameters, levels, clocks, band, seeds)]
     return means, spectrum.peak(levels, means)
+
+
+def standard_error(values):
+    """Standard error of the mean of the seeds' SNDRs (dB)."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError("a standard error needs two seeds or more")
+    return float(values.std(ddof=1) / math.sqrt(values.size))
 
 
 # NOISE ESTIMATES
@@ -521,25 +539,32 @@ def bench(limit):
     print(f"noise_int2_estimate_uv = {1e6 * parameters.noise_int2:.4g}")
     print(f"noise_comparator_estimate_uv = {1e6 * parameters.noise_comparator:.4g}")
 
-    # amplitude sweep
+    sweep_report(parameters)
+
+    # decimated word (word imports this module)
+    from penny_gauge import word
+    word.report(parameters)
+
+
+def sweep_report(parameters):
+    """The amplitude sweep with its peak, maximum stable amplitude and dynamic range, as printed figures."""
     table = sweep_seeds(parameters)
     means = [float(np.mean(row)) for row in table]
     for swept, value in zip(SWEEP_DBFS, means):
         print(f"sweep: {swept:+.1f} dBFS gives {value:.2f} dB, mean of {len(NOISE_SEEDS)} seeds")
     level, best = spectrum.peak(SWEEP_DBFS, means, turned=True)
-    for seed, value in zip(NOISE_SEEDS, table[SWEEP_DBFS.index(level)]):
+    at_peak = table[SWEEP_DBFS.index(level)]
+    for seed, value in zip(NOISE_SEEDS, at_peak):
         print(f"at {level:+.1f} dBFS, seed {seed}: {value:.2f} dB")
     stable = spectrum.max_stable_amplitude(SWEEP_DBFS, means)
     _, bits, v2 = sine_sndr(parameters, level)
     print(f"comparator_gain_per_v = {comparator_gain(bits, v2):.4g}")
+    print(f"sndr_tone_hz = {spectrum.coherent_frequency(parameters.fclk, SWEEP_CLOCKS, BAND, TONE_FRACTION):.1f}")
     print(f"sndr_peak_level_dbfs = {level:.1f}")
     print(f"sndr_peak_db = {best:.2f}")
+    print(f"sndr_peak_standard_error_db = {standard_error(at_peak):.3f}")
     print(f"max_stable_dbfs = {stable:.1f}")
     print(f"dynamic_range_db = {spectrum.dynamic_range(SWEEP_DBFS, means, stable):.2f}")
-
-    # decimated word (word imports this module)
-    from penny_gauge import word
-    word.report(parameters)
 
 
 # AGREEMENT BENCH
@@ -596,9 +621,9 @@ def noise_alone(parameters):
     cases = [("quantization only", ()), ("R1 (int1) only", ("int1",)), ("G2 (int2) only", ("int2",)),
              ("comparator only", ("comparator",)), ("all sources", NOISE_SOURCES)]
     print("note: noise figures are estimates from .noise with 4kT*R added for the poly bodies")
-    print(f"each peak is the mean of {len(NOISE_SEEDS)} noise seeds at the best level")
+    print(f"each peak is the mean of {len(QUICK_SEEDS)} noise seeds at the best level")
     for label, keep in cases:
-        _, (level, best) = sweep(parameters.quiet(keep))
+        _, (level, best) = sweep(parameters.quiet(keep), seeds=QUICK_SEEDS)
         print(f"{label:20s} peak {best:6.2f} dB at {level:+.1f} dBFS")
 
 
@@ -633,7 +658,7 @@ def alpha2_sweep(parameters, alpha2_scales=(1.0, 1.5, 2.0), k2_scales=(1.0, 0.8,
                 parameters, alpha2=parameters.alpha2 * alpha2_scale,
                 beta2=1 - (1 - parameters.beta2) * alpha2_scale,
                 noise_int2=parameters.noise_int2 * alpha2_scale, k2=parameters.k2 * k2_scale)
-            _, (level, best) = sweep(case, levels)
+            _, (level, best) = sweep(case, levels, seeds=QUICK_SEEDS)
             print(f"{alpha2_scale:8.2f} {case.k2:6.3f} {best:8.2f} {level:+6.1f}")
 
 

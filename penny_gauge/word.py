@@ -17,9 +17,6 @@ RANGE = 2 * FULL_SCALE                  # full-scale range in codes, the base of
 # R = 128 gets the longer record because one seed's SNDR over 512 words there spreads over about 3 dB.
 RECORD_WORDS = {0: 2048, 3: 512}        # by OSR code, for the modes with records of their own
 LEAD_WORDS = 2                          # valid words dropped while the loop leaves its start
-# The tone sits at 0.3 of the band rather than the model's half band, so that the second and third
-# harmonics fall inside the band and count as distortion.
-TONE_FRACTION = 0.3
 WORD_DBFS = (-20.0, -12.0, -9.0, -7.0, -6.0, -5.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0)
 READ_OSR = (1, 2)                       # read from the R = 1024 records over the same span
 
@@ -45,9 +42,9 @@ def band(parameters, osr):
 
 # SNDR OF DATA
 def tone(parameters, osr):
-    """A tone that fits the record of the mode `osr` exactly, at TONE_FRACTION of its band."""
+    """A tone that fits the record of the mode `osr` exactly, at the model's fraction of its band."""
     word_rate = parameters.fclk / ratio(osr)
-    return spectrum.coherent_frequency(word_rate, RECORD_WORDS[osr], band(parameters, osr), TONE_FRACTION)
+    return spectrum.coherent_frequency(word_rate, RECORD_WORDS[osr], band(parameters, osr), model.TONE_FRACTION)
 
 
 def sine_bits(parameters, dbfs, osr, seed):
@@ -68,7 +65,7 @@ def data_sndr(bits, parameters, osr, fsig):
     return spectrum.sndr_db(data[-count:], word_rate, fsig, band(parameters, osr))
 
 
-def sweep(parameters, levels=WORD_DBFS, seeds=model.NOISE_SEEDS):
+def sweep(parameters, levels=WORD_DBFS, seeds=model.QUICK_SEEDS):
     """Mean SNDR over the seeds at each level, by R: {R: [mean at each level]}."""
     table = {r: [[] for _ in levels] for r in (128, 256, 512, 1024)}
     for osr in RECORD_WORDS:
@@ -160,7 +157,7 @@ def figures(parameters, levels=WORD_DBFS):
     for r, row in means.items():
         for level, value in zip(levels, row):
             lines.append(f"word sweep R = {r}: {level:+.1f} dBFS gives {value:.2f} dB, "
-                         f"mean of {len(model.NOISE_SEEDS)} seeds")
+                         f"mean of {len(model.QUICK_SEEDS)} seeds")
     for r, (level, best) in peaks.items():
         lines.append(f"word_sndr_r{r}_level_dbfs = {level:.1f}")
         lines.append(f"word_sndr_r{r}_db = {best:.2f}")

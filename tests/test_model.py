@@ -255,6 +255,27 @@ def test_sweep_seeds_differ():
     assert len(set(rows[0])) == len(model.NOISE_SEEDS)
 
 
+def test_sweep_tone_counts_its_third_harmonic():
+    """A third harmonic 60 dB under the tone must hold the SNDR near 60 dB."""
+    fclk, clocks = 5.12e6, model.SWEEP_CLOCKS
+    fsig = spectrum.coherent_frequency(fclk, clocks, model.BAND, model.TONE_FRACTION)
+    assert 3 * fsig < model.BAND
+    phase = 2 * math.pi * fsig / fclk * np.arange(clocks)
+    record = np.sin(phase) + 1e-3 * np.sin(3 * phase) + 1e-6 * np.random.default_rng(1).standard_normal(clocks)
+    assert spectrum.sndr_db(record, fclk, fsig, model.BAND) == pytest.approx(60.0, abs=0.1)
+
+
+def test_standard_error_of_the_seeds():
+    assert model.standard_error([70.0, 71.0, 72.0, 73.0]) == pytest.approx(math.sqrt(5 / 3) / 2)
+    with pytest.raises(MeasureError, match="two seeds"):
+        model.standard_error([72.0])
+
+
+def test_quick_seeds_are_the_first_of_the_bench_seeds():
+    assert model.QUICK_SEEDS == model.NOISE_SEEDS[:4]
+    assert len(set(model.NOISE_SEEDS)) == len(model.NOISE_SEEDS)
+
+
 # PEAK, OVERLOAD AND DYNAMIC RANGE
 SWEPT = (-40.0, -20.0, -3.0, -2.0, -1.0, 0.0, 1.0)
 

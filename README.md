@@ -19,7 +19,8 @@ Every figure below is from `bash .ci/run` on a clean clone of commit 16b97aa on 
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|
-| Peak SNDR in the 10 kHz band, mean of 4 noise seeds | at least 72 dB (78 stretch) | 80.58 dB (ss), 81.50 (tt), 82.37 (ff), each a maximum of a sweep to +1 dBFS | model |
+| Peak SNDR in the 10 kHz band, 3.05 kHz tone (0.3 of the band), mean of 64 noise seeds | at least 72 dB (78 stretch) | 72.24 dB (ss), 76.03 (tt), 76.05 (ff), stretch missed | model |
+| Standard error of that peak | at most 0.1 dB (project) | 0.079 dB (tt), 0.065 (ss), 0.075 (ff) | model |
 | Model against transistors, ones density | within 0.015 | 0.0000 (every corner) | model and extracted |
 | Ones density at x = −0.4, 0, +0.4, 256 clocks | within 0.02 of (1 + x)/2 | 0.3086 (tt and ss), 0.5000 (every corner), 0.6914 (ss) | extracted |
 | Sine gain, 5 kHz at 0.5 FS, 1024 clocks | 0.95 to 1.05 | 0.977 (tt) | extracted |
@@ -31,7 +32,7 @@ Every figure below is from `bash .ci/run` on a clean clone of commit 16b97aa on 
 | Test-mode count with α at −40 C and 85 C resistance | 492 to 532 | 508 to 515 | model with extracted offsets |
 | Counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL in Icarus |
 | Decimator words and flags that differ from its twin, outputs unknown after reset | 0, 0 | 0 of 87,517 clocks and 257 words, 0 | RTL in Icarus |
-| pg_digital setup and hold slack, routed, slow and fast (the locked rows say counter) | at least 0 | 141.4 ns, 0.168 ns | OpenROAD on sky130_fd_sc_hd |
+| pg_digital setup and hold slack, routed, worst of the slow and fast corners (the locked rows say counter) | at least 0 | 76.6 ns (slow, on BIT_IN), 0.124 ns (fast) | OpenROAD on sky130_fd_sc_hd |
 | pg_digital routing DRC and antenna violations | 0 | 0 (2,732 cells, 26,688 µm² of cells in an 80,808 µm² core) | OpenROAD |
 | Peak SNDR of DATA, 10 kHz at R = 128, tone at 0.3 of the band | at least 79 dB (project) | 73.31 dB (ss), 76.64 (ff), 76.73 (tt), missed | model through the decimator's twin |
 | Peak SNDR of DATA, 1.25 kHz at R = 1024 | at least 86 dB (project) | 78.12 dB (ss), 82.14 (ff), 83.70 (tt), missed | model through the decimator's twin |
@@ -44,7 +45,7 @@ Every figure below is from `bash .ci/run` on a clean clone of commit 16b97aa on 
 | Comparator offset σ, 20 seeds | at most 10 mV (plan budget) | 2.75 mV (ff) | extracted |
 | φ1d high time, phasegen alone with its loads | at least 85 ns (plan) | 86.1 ns (ss) | extracted phasegen |
 
-The SNDR stretch row is met and the power stretch row is not. The decimated word meets its INL, slope and offset rows, and misses both SNDR rows at every corner: its tone sits at 0.3 of the band, so its second and third harmonics count, and int1's charge per clock differs between the two bits and moves with x (α1(x, d), measured on the extracted core at 11 inputs, doc/model.md), which bends the transfer by about 100 ppm of V_R at tt and ff and 200 to 290 ppm at ss. No design change has been tried for it yet (signoff/pending). The modulator's own peak is the maximum of a sweep to +1 dBFS, reached at −0.5 dBFS at every corner, with a maximum stable amplitude of 0 dBFS and a dynamic range of 83.3, 82.0 and 83.8 dB at tt, ss and ff. The peak SNDR reaches 80 dB at every corner after three noise steps: C1 doubled with R1 halved, G2 at twice the tail current with R2 halved and C2 doubled, and a quieter comparator whose pair integrates on 100 fF of MIM a drain (noise estimate 0.21, 0.13 and 0.17 mV at tt, ss and ff on the extracted comparator). A goal in signoff/penny_gauge.toml holds the worst corner at 80 dB. Power rose from 40.3 µW, with only the core drawn, to 58.8 µW: the routes between the cells take about 8.3 µW of phase charge and 1.9 µW on D and DB, and the drawn wiring in phasegen, int2 and the comparator about 7 µW (signoff/pending). The words of the locked comparator row still say schematic; its figure is from the extracted comparator.
+The modulator's SNDR is taken with a 3.05 kHz tone, at 0.3 of the band, so that its second and third harmonics fall inside the band and count. Each level of the sweep to +1 dBFS is the mean of 64 noise seeds. The peak is 76.03, 72.24 and 76.05 dB at tt, ss and ff, at −6.0, −5.5 and −5.5 dBFS, so the 72 dB row holds at ss by 0.24 dB, while the 78 dB stretch row and the project's 80 dB goal are missed (signoff/pending). Above the peak the SNDR falls with the harmonics, and the maximum stable amplitude (the highest level within 6 dB of the peak) is −2.0, −1.5 and −1.0 dBFS, with a dynamic range of 81.6, 80.0 and 83.1 dB. The distortion comes mostly from int1's charge per clock, which differs between the two bits and moves with x (α1(x, d), measured on the extracted core at 11 inputs, doc/model.md) and bends the transfer by about 100 ppm of V_R at tt and ff and 200 to 290 ppm at ss. With the tone at half the band, where both harmonics fall outside it, the same fits give 81.64, 81.01 and 82.67 dB (the model's sweep run by hand on them), which is the noise floor left by three noise steps: C1 doubled with R1 halved, G2 at twice the tail current with R2 halved and C2 doubled, and a quieter comparator whose pair integrates on 100 fF of MIM a drain (noise estimate 0.21, 0.13 and 0.17 mV at tt, ss and ff on the extracted comparator). The same bend makes the decimated word miss both of its SNDR rows at every corner, while it meets its INL, slope and offset rows. No design change has been tried for it yet (signoff/pending). The power stretch row is missed too. Power rose from 40.3 µW, with only the core drawn, to 58.8 µW: the routes between the cells take about 8.3 µW of phase charge and 1.9 µW on D and DB, and the drawn wiring in phasegen, int2 and the comparator about 7 µW (signoff/pending). The words of the locked comparator row still say schematic; its figure is from the extracted comparator.
 
 Block figures:
 
@@ -108,7 +109,7 @@ The modulator's bitstream is read by pg_digital (rtl/pg_digital.sv), which holds
 | START | input | starts the test-mode count |
 | COUNT[10:0], DONE, PASS | output | test-mode count of ones over 1024 clocks after 512, and its 492 to 532 window |
 
-Every input must be synchronous to CLK. The usable band is a quarter of the word rate, where the sinc³ droop is about 2.7 dB.
+Every input must be synchronous to CLK. The flow times BIT_IN as arriving 99 to 105 ns after CLK rises, around DOUT's change when φ1 falls (100.6 to 103.6 ns over ff, tt and ss in the modulator deck at x = 0), and the other inputs up to 39 ns after it (flow/constraint.sdc). The usable band is a quarter of the word rate, where the sinc³ droop is about 2.7 dB.
 
 | OSR | R | Word rate | Band | First valid word after reset or a change of OSR |
 |---|---|---|---|---|

@@ -406,7 +406,7 @@ The first routed pg_digital had 2 violations in `drt::check_drc`, NS Metal on li
 
 - The first sweep of the word's SNDR started at −6 dBFS, and with α1(x, d) in the model the ss peak fell on that first level, so the model bench stopped. The sweep now starts at −20 dBFS.
 - With α1(x, d) from the extracted core, the SNDR of DATA misses both of its rows at every corner: 76.7, 73.3 and 76.6 dB at R = 128 and 83.7, 78.1 and 82.1 dB at R = 1024 at tt, ss and ff (model bench runs through `signoff sim` on 2026-12-24). On the fits of the CI run of commit 4c6deb4, which have a flat α1, the same code gave 80.0, 78.8 and 79.6 dB and 89.5, 88.6 and 88.7 dB. The tone sits at 0.3 of the band, so its second and third harmonics fall in the band, and the peak falls to −5 to −12 dBFS, where distortion takes over from noise. The cause is int1's charge per clock, which differs between the two bits and moves with x. At tt and ff the bits part by up to 0.4 % over the range (DC bend about 100 ppm of V_R), and at ss both rise by about 1 % toward the ends with a bend of 200 to 290 ppm. INL (43, 79 and 40 ppm) and the slope near zero still meet their rows. The fix lies in the front end (the S1 and TM mux resistance against R1's, and the charge path of the bottom-plate step), and no design change is made yet (signoff/pending).
-- The model's own peak SNDR is taken with a 5.078 kHz tone, whose harmonics lie outside the 10 kHz band, so the same bend costs it only about 0.1 dB (80.58 against 80.69 dB at ss).
+- The modulator's own peak SNDR was measured with a tone at half the band, whose harmonics fall outside it, so it could not see the bend. It now takes the same 0.3 of the band, with 64 seeds so that the standard error of the mean stays under 0.1 dB (doc/model.md, Results).
 
 ## int2 fitted from one input
 

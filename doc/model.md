@@ -98,13 +98,14 @@ We checked the run length at tt with the same deck and fit. With 6 clocks for ea
 
 ## Results
 
-The SNDR comes from an amplitude sweep of 65,536-clock records of a 5.078 kHz sine, from −40 to +1 dBFS with 0.5 dB steps above −3 dBFS, through a 4-term Blackman-Harris FFT (penny_gauge/spectrum.py) over the 10 kHz band. Bins within 5 of the tone are the signal, and the first 4 bins are left out. The model bench prints three figures of the mean SNDR over the four seeds:
+The SNDR comes from an amplitude sweep of 65,536-clock records of a 3.05 kHz sine, from −40 to +1 dBFS with 0.5 dB steps from −8 dBFS up, through a 4-term Blackman-Harris FFT (penny_gauge/spectrum.py) over the 10 kHz band. The tone sits at 0.3 of the band, as in the word's figures, so that its second and third harmonics (6.09 and 9.14 kHz) fall inside the band and count as distortion. Bins within 5 of the tone are the signal, and the first 4 bins are left out. Every level is the mean SNDR of 64 noise seeds, because one record scatters by about 0.6 dB. The model bench prints four figures of that sweep:
 
 - Peak SNDR (sndr_peak_db at sndr_peak_level_dbfs) is the highest mean of the sweep. The bench fails when it falls on the last level swept, because the SNDR may still rise beyond it.
-- Maximum stable amplitude (max_stable_dbfs, MSA) is the largest input at which the loop stays stable. Past it the integrators overload and the SNDR collapses. We take the highest level above the peak whose SNDR, and that of every level in between, stays within 6 dB of the peak. The bench fails when the last level swept still does, because the overload then lies beyond the sweep.
+- Standard error of the peak (sndr_peak_standard_error_db) is the spread of the 64 seeds at the peak level over √64. A row holds it under 0.1 dB, because the ss peak clears its 72 dB row by only a few tenths of a dB.
+- Maximum stable amplitude (max_stable_dbfs, MSA) is the largest input at which the loop stays stable. Past it the integrators overload and the SNDR collapses. We take the highest level above the peak whose SNDR, and that of every level in between, stays within 6 dB of the peak. Note that with the harmonics in the band the SNDR falls by 6 dB from distortion a little before the loop overloads, so this MSA lies 1 to 2 dB below full scale, while the loop overloads only between 0 and +0.5 dBFS. The bench fails when the last level swept still does, because the overload then lies beyond the sweep.
 - Dynamic range (dynamic_range_db, DR) is the ratio of a sine at the MSA to the smallest sine that the modulator resolves, the one whose SNDR is 0 dB. That level is extrapolated at 1 dB per dB from −40 dBFS, so DR = MSA + 40 dB + SNDR(−40 dBFS). The bench fails unless the SNDR rises by 0.9 to 1.1 dB per dB from −40 to −20 dBFS.
 
-The design carries three noise steps: C1 doubled to 16 units a side with R1 halved, G2 at twice the tail current with R2 halved, the pair twice as wide and C2 doubled, and the quieter comparator (pair 20/0.5 µm near weak inversion, tail 1/0.5 µm, about 100 fF of MIM on each pair drain). Fitted parameters and SNDR on the four extracted cells with the estimated top routes, from the model bench of the CI run of commit 16b97aa (2026-12-24), which fits α1(x, d) beside the loop run (Input dependence of α1):
+The design carries three noise steps: C1 doubled to 16 units a side with R1 halved, G2 at twice the tail current with R2 halved, the pair twice as wide and C2 doubled, and the quieter comparator (pair 20/0.5 µm near weak inversion, tail 1/0.5 µm, about 100 fF of MIM on each pair drain). Fitted parameters and SNDR on the four extracted cells with the estimated top routes, from the model bench through `signoff sim signoff/penny_gauge.toml model --corner ..` at each corner (2026-12-24, on the circuits of commit 0fc9cbc), which fits α1(x, d) beside the loop run (Input dependence of α1):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -123,36 +124,53 @@ The design carries three noise steps: C1 doubled to 16 units a side with R1 halv
 | e2 estimate, rms a clock | 15.5 µV | 11.9 µV | 21.4 µV |
 | e_c estimate, rms | 0.173 mV | 0.131 mV | 0.212 mV |
 | Comparator integration time | 1.22 ns | 1.59 ns | 0.99 ns |
-| G_comp at the peak level | 853 /V | 1198 /V | 613 /V |
-| Peak SNDR estimate, mean of 4 seeds (level) | 81.50 dB (−0.5 dBFS) | 80.58 dB (−0.5 dBFS) | 82.37 dB (−0.5 dBFS) |
-| Maximum stable amplitude | 0.0 dBFS | 0.0 dBFS | 0.0 dBFS |
-| Dynamic range | 83.3 dB | 82.0 dB | 83.8 dB |
+| G_comp at the peak level | 1419 /V | 1862 /V | 1103 /V |
+| Peak SNDR estimate, 3.05 kHz, mean of 64 seeds (level) | 76.03 dB (−6.0 dBFS) | 72.24 dB (−5.5 dBFS) | 76.05 dB (−5.5 dBFS) |
+| Standard error of the peak | 0.079 dB | 0.065 dB | 0.075 dB |
+| Maximum stable amplitude | −2.0 dBFS | −1.5 dBFS | −1.0 dBFS |
+| Dynamic range | 81.6 dB | 80.0 dB | 83.1 dB |
 
-The whole sweep, each figure the mean SNDR of the four seeds:
+The whole sweep, each figure the mean SNDR of the 64 seeds:
 
 | Level | tt | ss | ff |
 |---|---|---|---|
-| −40 dBFS | 43.34 dB | 42.03 dB | 43.75 dB |
-| −20 dBFS | 63.28 dB | 62.12 dB | 63.90 dB |
-| −12 dBFS | 71.55 dB | 69.99 dB | 71.48 dB |
-| −9 dBFS | 74.49 dB | 72.68 dB | 74.97 dB |
-| −7 dBFS | 76.28 dB | 74.90 dB | 76.76 dB |
-| −6 dBFS | 77.29 dB | 76.04 dB | 77.61 dB |
-| −5 dBFS | 78.15 dB | 76.69 dB | 78.57 dB |
-| −4 dBFS | 79.25 dB | 77.74 dB | 79.33 dB |
-| −3 dBFS | 80.05 dB | 78.55 dB | 80.54 dB |
-| −2.5 dBFS | 80.26 dB | 79.15 dB | 80.65 dB |
-| −2 dBFS | 80.75 dB | 79.98 dB | 81.26 dB |
-| −1.5 dBFS | 81.04 dB | 80.27 dB | 81.67 dB |
-| −1 dBFS | 81.29 dB | 80.34 dB | 82.10 dB |
-| −0.5 dBFS | 81.50 dB | 80.58 dB | 82.37 dB |
-| 0 dBFS | 77.52 dB | 76.74 dB | 77.96 dB |
-| +0.5 dBFS | 55.82 dB | 54.79 dB | 54.90 dB |
-| +1 dBFS | 52.66 dB | 55.55 dB | 53.18 dB |
+| −40 dBFS | 43.62 dB | 41.46 dB | 44.10 dB |
+| −20 dBFS | 63.66 dB | 62.01 dB | 64.15 dB |
+| −12 dBFS | 71.58 dB | 69.64 dB | 71.90 dB |
+| −10 dBFS | 73.48 dB | 70.94 dB | 73.65 dB |
+| −9 dBFS | 74.39 dB | 71.50 dB | 74.43 dB |
+| −8 dBFS | 75.18 dB | 71.87 dB | 75.13 dB |
+| −7.5 dBFS | 75.53 dB | 72.08 dB | 75.41 dB |
+| −7 dBFS | 75.75 dB | 72.19 dB | 75.67 dB |
+| −6.5 dBFS | 75.93 dB | 72.23 dB | 75.87 dB |
+| −6 dBFS | 76.03 dB | 72.22 dB | 75.96 dB |
+| −5.5 dBFS | 75.97 dB | 72.24 dB | 76.05 dB |
+| −5 dBFS | 75.73 dB | 72.08 dB | 76.02 dB |
+| −4.5 dBFS | 75.32 dB | 71.87 dB | 75.93 dB |
+| −4 dBFS | 74.68 dB | 71.54 dB | 75.83 dB |
+| −3.5 dBFS | 73.94 dB | 71.09 dB | 75.49 dB |
+| −3 dBFS | 73.00 dB | 70.45 dB | 75.16 dB |
+| −2.5 dBFS | 71.83 dB | 69.61 dB | 74.62 dB |
+| −2 dBFS | 70.57 dB | 68.45 dB | 73.88 dB |
+| −1.5 dBFS | 69.14 dB | 67.16 dB | 72.87 dB |
+| −1 dBFS | 67.56 dB | 65.55 dB | 71.26 dB |
+| −0.5 dBFS | 65.58 dB | 63.57 dB | 68.26 dB |
+| 0 dBFS | 60.16 dB | 58.76 dB | 59.79 dB |
+| +0.5 dBFS | 40.25 dB | 40.59 dB | 40.61 dB |
+| +1 dBFS | 28.69 dB | 28.72 dB | 29.38 dB |
 
-Every corner reaches 80 dB, and a goal in signoff/penny_gauge.toml holds the worst corner there. The SNDR rises by about 1 dB per dB up to −1 dBFS, turns at −0.5 dBFS, and falls by more than 20 dB between 0 and +0.5 dBFS, where the loop overloads. The peak is therefore set by noise, and full scale is the largest input that the loop converts. The comparator's estimate is at most 0.21 mV, under the 0.3 mV that the 80 dB budget allows it, and its integration time grew by about 10 % with the drawn wiring on the pair's drains. In the loop, k2's previous-bit share rose from 0.008 to about 0.02 once int2 and the routes were drawn. With only the core drawn (CI runs of commits 3655949 and 6b0c727) the same bench gave 80.67, 80.94 and 81.52 dB, and before the noise steps 76.7, 76.1 and 74.1 dB with e_c of 0.82, 0.52 and 1.19 mV (CI run of commit 8a08a2b), all over a sweep that ended at −1 dBFS. A single record scatters by about ±1 dB, and the mean of four by about ±0.5 dB.
+No corner reaches the project's 80 dB goal, which stands in signoff/pending with the 78 dB stretch row, and ss holds the 72 dB row by 0.24 dB, between three and four standard errors. The SNDR rises by about 1 dB per dB up to −12 dBFS, flattens, turns at −6 to −5.5 dBFS and falls above it as the harmonics grow. It stays within 6 dB of the peak up to −2.0, −1.5 and −1.0 dBFS at tt, ss and ff (the maximum stable amplitude), and the loop overloads between 0 and +0.5 dBFS. The peak is therefore set by distortion. On the same fits, the model's sweep run by hand with 64 seeds gives the following peaks:
 
-The int2 fit used to come from one run at x = 0.4. We ran that deck (benches/model_loop.sp of commit 842dd0f) again on the same cells at each corner and fitted it the old way. Over the old sweep to −1 dBFS its parameters give 82.23, 81.09 and 82.03 dB, exactly the figures of the CI run of commit 7e3442c, and its β2 at ss is 0.98856, below 1. The stepped run changes the figures as follows, each peak over the full sweep above:
+| Case | tt | ss | ff |
+|---|---|---|---|
+| Tone at half the band (5.08 kHz), both harmonics outside it | 81.64 dB | 81.01 dB | 82.67 dB |
+| 3.05 kHz, α1(x, d) flat | 79.13 dB | 76.69 dB | 79.61 dB |
+| 3.05 kHz, G2 linear (V_L ×1000) | 76.11 dB | 72.11 dB | 76.13 dB |
+| 3.05 kHz, as fitted | 76.03 dB | 72.24 dB | 76.05 dB |
+
+Most of the distortion comes from int1's charge per clock, and G2's compression adds none that the sweep resolves. What remains with α1 flat was not traced. The comparator's estimate is at most 0.21 mV, under the 0.3 mV that the 80 dB budget allows it, and its integration time grew by about 10 % with the drawn wiring on the pair's drains. In the loop, k2's previous-bit share rose from 0.008 to about 0.02 once int2 and the routes were drawn. With only the core drawn (CI runs of commits 3655949 and 6b0c727) the same bench gave 80.67, 80.94 and 81.52 dB, and before the noise steps 76.7, 76.1 and 74.1 dB with e_c of 0.82, 0.52 and 1.19 mV (CI run of commit 8a08a2b), all with the tone at half the band over a sweep that ended at −1 dBFS.
+
+The int2 fit used to come from one run at x = 0.4. We ran that deck (benches/model_loop.sp of commit 842dd0f) again on the same cells at each corner and fitted it the old way. Over the old sweep to −1 dBFS its parameters give 82.23, 81.09 and 82.03 dB, exactly the figures of the CI run of commit 7e3442c, and its β2 at ss is 0.98856, below 1. The stepped run changes the figures as follows, each peak with the tone at half the band and four seeds over the sweep to +1 dBFS:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -162,23 +180,23 @@ The int2 fit used to come from one run at x = 0.4. We ran that deck (benches/mod
 | Peak SNDR, stepped fit | 82.64 dB (−0.5 dBFS) | 80.69 dB (−1.0 dBFS) | 83.11 dB (−0.5 dBFS) |
 | Loop run work, one input and stepped (1e9 Newton iterations × non-zeroes) | 1.84, 1.84 | 2.14, 2.15 | 1.81, 1.80 |
 
-These runs (`signoff sim signoff/penny_gauge.toml model`, 2026-12-24) came before α1(x, d) was wired into the model bench, and with it the CI run of commit 16b97aa gave 81.50, 80.58 and 82.37 dB. With the stepped fit the peak moves by +0.10, −1.02 and +1.08 dB at tt, ss and ff. At ss and ff most of it comes from β2, because with only β2 put back to its one-input value the stepped parameters give 81.97 and 82.34 dB there (82.65 dB at tt). At ss β2 also depends on which inputs the record holds. Runs of the loop deck by hand at ss with the input at +0.4, −0.4 and 0 in turn gave β2 = 0.9701 (0.0038) over 128 clocks and 0.9666 (0.0035) over 192 clocks, and peaks of 79.94 and 80.07 dB. The ss peak therefore carries about 1 dB of uncertainty from the int2 model, which is more than its margin over the goal.
+These runs (`signoff sim signoff/penny_gauge.toml model`, 2026-12-24) came before α1(x, d) was wired into the model bench, and with it the CI run of commit 16b97aa gave 81.50, 80.58 and 82.37 dB. With the stepped fit the peak moves by +0.10, −1.02 and +1.08 dB at tt, ss and ff. At ss and ff most of it comes from β2, because with only β2 put back to its one-input value the stepped parameters give 81.97 and 82.34 dB there (82.65 dB at tt). At ss β2 also depends on which inputs the record holds. Runs of the loop deck by hand at ss with the input at +0.4, −0.4 and 0 in turn gave β2 = 0.9701 (0.0038) over 128 clocks and 0.9666 (0.0035) over 192 clocks, and peaks of 79.94 and 80.07 dB. The ss peak at half the band therefore carried about 1 dB of uncertainty from the int2 model. At the 3.05 kHz tone this was not measured again, and if it is as large it exceeds the 0.24 dB margin of the 72 dB row.
 
-Peak SNDR estimate with each source alone, from `make model-noise CORNER=..` on the parameters of the CI run of commit 7e3442c (single-input fit), each the mean of four seeds at its best level:
+Peak SNDR estimate with each source alone, from `make model-noise CORNER=..` on the parameters above, each the mean of four seeds at its best level with the 3.05 kHz tone, so every case carries the same distortion:
 
 | Sources | tt | ss | ff |
 |---|---|---|---|
-| Quantization only | 89.8 dB | 90.4 dB | 93.1 dB |
-| R1 only | 85.0 dB | 85.3 dB | 85.8 dB |
-| G2 only | 83.5 dB | 82.4 dB | 84.5 dB |
-| Comparator only | 85.0 dB | 86.3 dB | 87.8 dB |
-| All | 80.5 dB | 80.9 dB | 81.5 dB |
+| Quantization only | 82.74 dB | 75.09 dB | 82.90 dB |
+| R1 only | 78.08 dB | 74.01 dB | 77.63 dB |
+| G2 only | 77.70 dB | 72.65 dB | 77.80 dB |
+| Comparator only | 82.25 dB | 74.79 dB | 81.32 dB |
+| All | 76.23 dB | 71.98 dB | 76.05 dB |
 
-Before the noise steps R1 alone gave 82.8 to 83.2 dB, G2 alone 82.1 to 82.7 dB and the comparator alone 75.0 to 81.3 dB. G2 is now the largest single source at every corner.
+At ss the distortion holds even quantization alone to 75.1 dB. With the tone at half the band (CI run of commit 7e3442c) quantization alone gave 89.8 to 93.1 dB, and G2 was the largest single source at every corner.
 
 ## Larger v2 swing
 
-A larger α2 raises v2 for the same input, which lowers the comparator's share of the noise, while e2 grows with α2 and keeps G2's share. `make model-alpha2 CORNER=..` scales α2 by 1, 1.5 and 2, with β2 moved to match, and k2 by 1, 0.8 and 0.67, every source on, four seeds a level over −6 to −1 dBFS. On the parameters of the CI run of commit 7e3442c:
+A larger α2 raises v2 for the same input, which lowers the comparator's share of the noise, while e2 grows with α2 and keeps G2's share. `make model-alpha2 CORNER=..` scales α2 by 1, 1.5 and 2, with β2 moved to match, and k2 by 1, 0.8 and 0.67, every source on, four seeds a level over −6 to −1 dBFS. On the parameters of the CI run of commit 7e3442c, with the tone at half the band:
 
 | α2 scale | k2 scale | tt | ss | ff |
 |---|---|---|---|---|
@@ -193,7 +211,7 @@ No case gains more than 0.1 dB, because the comparator is no longer a leading so
 
 ## k2 sweep
 
-`make model-k2 CORNER=..` sweeps k2 with both α scaled by ×0.66, ×1 and ×1.37 and G2 at 5, 6 and 7, quantization only, one seed (the records carry no noise). The table gives the lowest peak SNDR over the three G2 values and the largest 256-clock density error at x = +0.4 over every case (one count is 0.0039), at the tt and ff fits of the CI run of commit 7e3442c.
+`make model-k2 CORNER=..` sweeps k2 with both α scaled by ×0.66, ×1 and ×1.37 and G2 at 5, 6 and 7, quantization only, one seed (the records carry no noise). The table gives the lowest peak SNDR over the three G2 values and the largest 256-clock density error at x = +0.4 over every case (one count is 0.0039), at the tt and ff fits of the CI run of commit 7e3442c, with the tone at half the band.
 
 | k2 | tt, α ×0.66 | tt, α ×1 | tt, α ×1.37 | ff, α ×0.66 | ff, α ×1 | ff, α ×1.37 | Density error at +0.4 (tt, ff) |
 |---|---|---|---|---|---|---|---|
