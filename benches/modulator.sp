@@ -49,13 +49,14 @@ end
 
 * DOUT CHANGE AFTER THE CLK RISE
 * pg_digital's input delay on BIT_IN is taken from these two figures. Each crossing of half supply
-* is interpolated between its two timepoints, and the first clock is left out.
-let dout = v(DOUT) - supply/2
+* is interpolated between its two timepoints, and the first clock is left out. No vector here
+* takes a node's name, because a vector named dout would replace v(DOUT) for the lines after it.
+let dout_level = v(DOUT) - supply/2
 let dout_points = length(time)
 let dout_t0 = time[0,dout_points-2]
 let dout_t1 = time[1,dout_points-1]
-let dout_d0 = dout[0,dout_points-2]
-let dout_d1 = dout[1,dout_points-1]
+let dout_d0 = dout_level[0,dout_points-2]
+let dout_d1 = dout_level[1,dout_points-1]
 let dout_crossing = ((dout_d0*dout_d1) lt 0)*(dout_t0 gt (clk_start + period))
 let dout_slope = (dout_d0 - dout_d1)*dout_crossing + 1 - dout_crossing
 let dout_time = dout_t0 + (dout_t1 - dout_t0)*dout_crossing*dout_d0/dout_slope

@@ -310,3 +310,35 @@ def test_bench_sweep_reaches_past_full_scale():
     levels = model.SWEEP_DBFS
     assert list(levels) == sorted(levels) and levels[-1] >= 1.0
     assert all(later - earlier <= 0.5 for earlier, later in zip(levels, levels[1:]) if earlier >= -3.0)
+
+
+def top_nodes_and_vectors(text):
+    """Top-level node names of a composed deck, and the vectors its control blocks create."""
+    netlist, control = text.lower().split("\n.control", 1)
+    nodes, depth = set(), 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0][0] in "xrcvie":
+            for word in words[1:]:
+                if "=" in word or "(" in word or "{" in word:
+                    break
+                nodes.add(word)
+    vectors = {line.split()[1] for line in control.splitlines() if line.split()[:1] == ["let"]}
+    vectors |= {line.split()[2] for line in control.splitlines() if line.split()[:2] == ["meas", "tran"]}
+    return nodes, vectors
+
+
+@pytest.mark.parametrize("deck, samples", [("benches/modulator.sp", True), ("benches/model_loop.sp", False),
+                                           ("benches/sine.sp", False)])
+def test_no_vector_of_a_whole_modulator_deck_takes_a_node_name(deck, samples):
+    # A vector named as a node replaces that node's voltage for every line after it.
+    text = model.compose(deck, "header.spice", model.ROOT / "build/schematic/core.spice", samples=samples)
+    nodes, vectors = top_nodes_and_vectors(text)
+    assert {"dout", "vdd", "clk"} <= nodes
+    assert vectors and not nodes & vectors

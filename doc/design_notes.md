@@ -402,6 +402,10 @@ The CI run of commit 7e3442c gave 127.4 reference CPU-minutes against 95.7 with 
 
 The first routed pg_digital had 2 violations in `drt::check_drc`, NS Metal on li1 where the router's via meets the Y pin of sky130_fd_sc_hd__nor3_1, although the detailed router itself counted none. The flow now leaves nor3_1 out (DONT_USE_CELLS), and the next run routed with no violation.
 
+## DOUT's change time and the agreement samples
+
+The modulator deck's first DOUT-change figures named a vector dout, and in ngspice a vector named as a node replaces that node's voltage for every line after it. The per-clock samples that the agreement bench adds after the deck's own figures then read DOUT shifted down by half supply, so at tt they held 0, 35 and 100 ones where the bitstream had 79, 128 and 178 (clean-clone CI run of commit 7dc95ae). The int2 fit at tt failed with α2·G2 below zero, and at ff the model's densities parted from the transistors' by 0.051. The density rows read the bitstream, which is written before those figures, and were right. The vector is now dout_level, a 12-clock run at tt and x = +0.4 gave the same 12 bits in its samples and its bitstream, and a unit test fails when a vector of the modulator, model loop or sine deck takes the name of a top-level node.
+
 ## The decimated word and int1's charge per bit
 
 - The first sweep of the word's SNDR started at −6 dBFS, and with α1(x, d) in the model the ss peak fell on that first level, so the model bench stopped. The sweep now starts at −20 dBFS.
@@ -418,3 +422,5 @@ The model bench fitted int2 from one 128-clock run at x = 0.4, which pins β2 mo
 - The clean-clone CI run of commit 16b97aa on the other six cores gave 133.3 reference CPU-minutes. The 33 runs of α1(x, d) add 5.9, and the stepped loop run costs what the old one did. The model bench's Python work grew by about 85 s a corner, 12 s for the longer sweep and 70 to 76 s for the word figures, which is inside the 3 CPU-minutes allowed.
 - pg_digital takes the flow 11 to 12 minutes on two cores (about 12 CPU-minutes), against about 2 for the counter alone. The run-time report counts ngspice only, so neither this nor the Icarus and Python work is in its reference minutes.
 - On two cores the commit 16b97aa should take about 7 minutes more than commit 842dd0f. At the shared host's rate that is past the 120 minutes that CI allows, and at the rate of the 68-minute run it is about 100 minutes. Half of the whole-modulator runs are the agreement bench repeating the density decks, so the plan's single bench for density, power and agreement is the next saving, and it needs the locked rows renamed.
+- The CI run of commit ccacdd9 failed only on model_agreement, which at tt had not finished after the 40 minutes it was given. Its three 256-clock modulator decks run one after another at sign-off. In a clean-clone run of that commit pinned to two cores of this host, the decks that finished took 793 to 1,003 s of CPU each with the Newton iterations of before (311,991 at tt and x = 0), so three of them came near or past the 40 minutes, and the same deck alone on the host later took 560 s. The bench now has 40 minutes for each deck and 5 for the G2 sweep and the offset deck; its work is unchanged.
+- The 64-seed sweep of the model bench takes 109 s of Python a corner on this host, and the word figures 59 to 72 s instead of 124, now that the model's loop runs on plain floats.
