@@ -25,7 +25,8 @@ CELL_TITLES = {"core": "Drawn core (int1, G2 and its bias)", "int2": "Second int
 LOGIC_BENCHES = {"counter": "RTL, Icarus", "decimator": "RTL against its twin, Icarus", "flow": "pg_digital routed, OpenROAD"}
 # The logic rows sit at tt in the limits only because they need a corner name
 LOGIC_CONDITIONS = {"counter": "in Icarus", "decimator": "in Icarus",
-                    "flow": "worst of the slow (ss, 1.60 V, −40 C) and fast (ff, 1.95 V, −40 C) Liberty corners"}
+                    "flow": "worst of the slow (ss, 1.60 V, −40 C) and fast (ff, 1.95 V, −40 C) Liberty corners",
+                    "flow.violations": "on the routed design, which has no corner"}
 DENSITY_INPUTS = np.linspace(-0.8, 0.8, 33)
 
 PORTS = [
@@ -174,8 +175,9 @@ def results_table(rows, items, values, run):
         else:
             figure = re.sub(r" \(at (least|most) [^)]*\)", "", item["text"].split(";")[0])
             bench = row["figure"].split(".")[0]
-            if bench in LOGIC_CONDITIONS:
-                figure = re.sub(r" at tt$", f", {LOGIC_CONDITIONS[bench]}", figure)
+            condition = LOGIC_CONDITIONS.get(row["figure"], LOGIC_CONDITIONS.get(bench))
+            if condition:
+                figure = re.sub(r" at tt$", f", {condition}", figure)
             status = {"pass": "met"}.get(item["status"], "unmet")
             if row.get("stretch"):
                 status += " (stretch)"

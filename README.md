@@ -15,7 +15,7 @@ The first integrator (int1) integrates the input through R1 onto C1 in φ1d whil
 
 Every cell is drawn: the core (int1, G2 and its bias), int2, the comparator and phasegen. Every sign-off run simulates their extracted layouts with capacitance, and the routes between the cells are capacitors estimated from the floorplan (doc/floorplan.md), so the whole-modulator figures are on extracted cells with estimated top routes. All transistor figures come from ngspice 45 on the PDK's corner models. Corners: tt at 1.8 V and 27 C, ss at 1.62 V and −40 C with resistors and capacitors high, ff at 1.98 V and 85 C with both low. The model figures come from the Python model with its parameters fitted to the extracted cells at each corner, and its noise is an estimate from .noise with 4kT·R added for every poly resistor.
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 16b97aa on 2026-12-24, with an empty HOME and shared/ beside it, pinned to 6 cores of a host that another CI run shared. It exited 0 with signoff/comparator.toml, core.toml, int2.toml and phasegen.toml at SIGNOFF PASS and penny_gauge.toml at SIGNOFF OPEN, whose only failures are the two SNDR rows of the decimated word in signoff/pending, in 51 minutes. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`, run on that clone after the CI run). The run-time report of that run gave 133.3 reference CPU-minutes (207.5 CPU-minutes on the shared host) against the 150 it is held to. In every whole-modulator run the StrongARM decided before the last timestep mark of every clock. The budget is counted from each run's Newton iterations and matrix size, because CPU seconds moved with the host (doc/design_notes.md, CPU seconds that moved with the host). The transistor figures equal those of the earlier clean-clone CI runs of commits 7e3442c and 4c6deb4, whose circuits are the same, and commit 842dd0f (the decimator without the model changes) ended at SIGNOFF PASS on all five configurations on two pinned cores (Run time with every cell drawn, in doc/design_notes.md).
+Every figure below is from `bash .ci/run` on a clean clone of commit cbba4e2 on 2026-12-25, with an empty HOME and shared/ beside it, on the eight cores of a host that ran nothing else. It exited 0 in 77 minutes with signoff/comparator.toml, core.toml, int2.toml and phasegen.toml at SIGNOFF PASS and penny_gauge.toml at SIGNOFF OPEN, whose only failures are the two SNDR rows of the decimated word and the 80 dB goal on the peak SNDR, all in signoff/pending. The same figures, with the curves, are in doc/datasheet.md (`make datasheet`, run on that clone after the CI run). The run-time report of that run gave 133.3 reference CPU-minutes (396.4 CPU-minutes on this host, about three for each reference minute) against the 150 it is held to; on two cores of a host this slow the run would take well over the 120 minutes that CI allows (Run time with the decimator and the word figures, in doc/design_notes.md). In every whole-modulator run the StrongARM decided before the last timestep mark of every clock. The budget is counted from each run's Newton iterations and matrix size, because CPU seconds moved with the host (doc/design_notes.md, CPU seconds that moved with the host). The transistor figures equal those of the earlier clean-clone CI runs of commits 7e3442c, 4c6deb4 and 16b97aa, whose circuits are the same, and commit 842dd0f (the decimator without the model changes) ended at SIGNOFF PASS on all five configurations on two pinned cores (Run time with every cell drawn, in doc/design_notes.md).
 
 | Figure | Specification | Worst (corner) | Source |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below is from `bash .ci/run` on a clean clone of commit 16b97aa on 
 | Counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL in Icarus |
 | Decimator words and flags that differ from its twin, outputs unknown after reset | 0, 0 | 0 of 87,517 clocks and 257 words, 0 | RTL in Icarus |
 | pg_digital setup and hold slack, routed, worst of the slow and fast corners (the locked rows say counter) | at least 0 | 76.6 ns (slow, on BIT_IN), 0.124 ns (fast) | OpenROAD on sky130_fd_sc_hd |
-| pg_digital routing DRC and antenna violations | 0 | 0 (2,732 cells, 26,688 µm² of cells in an 80,808 µm² core) | OpenROAD |
+| pg_digital routing DRC and antenna violations | 0 | 0 (2,720 cells, 26,552 µm² of cells in an 80,808 µm² core) | OpenROAD |
 | Peak SNDR of DATA, 10 kHz at R = 128, tone at 0.3 of the band | at least 79 dB (project) | 73.31 dB (ss), 76.64 (ff), 76.73 (tt), missed | model through the decimator's twin |
 | Peak SNDR of DATA, 1.25 kHz at R = 1024 | at least 86 dB (project) | 78.12 dB (ss), 82.14 (ff), 83.70 (tt), missed | model through the decimator's twin |
 | INL of DATA, 41 inputs over ±0.5 FS, R = 1024 | at most 100 ppm (project) | 79.2 ppm (ss), 43.1 (tt), 40.5 (ff) | model through the decimator's twin |

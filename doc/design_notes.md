@@ -423,4 +423,5 @@ The model bench fitted int2 from one 128-clock run at x = 0.4, which pins β2 mo
 - pg_digital takes the flow 11 to 12 minutes on two cores (about 12 CPU-minutes), against about 2 for the counter alone. The run-time report counts ngspice only, so neither this nor the Icarus and Python work is in its reference minutes.
 - On two cores the commit 16b97aa should take about 7 minutes more than commit 842dd0f. At the shared host's rate that is past the 120 minutes that CI allows, and at the rate of the 68-minute run it is about 100 minutes. Half of the whole-modulator runs are the agreement bench repeating the density decks, so the plan's single bench for density, power and agreement is the next saving, and it needs the locked rows renamed.
 - The CI run of commit ccacdd9 failed only on model_agreement, which at tt had not finished after the 40 minutes it was given. Its three 256-clock modulator decks run one after another at sign-off. In a clean-clone run of that commit pinned to two cores of this host, the decks that finished took 793 to 1,003 s of CPU each with the Newton iterations of before (311,991 at tt and x = 0), so three of them came near or past the 40 minutes, and the same deck alone on the host later took 560 s. The bench now has 40 minutes for each deck and 5 for the G2 sweep and the offset deck; its work is unchanged.
-- The 64-seed sweep of the model bench takes 109 s of Python a corner on this host, and the word figures 59 to 72 s instead of 124, now that the model's loop runs on plain floats.
+- The 64-seed sweep of the model bench takes 109 s of Python a corner on this host, run alone, and the word figures took 57 to 92 s in the CI run of commit cbba4e2 instead of 124, now that the model's loop runs on plain floats.
+- `bash .ci/run` on a clean clone of commit cbba4e2, on all eight cores of this host, exited 0 in 77 minutes with 133.3 reference CPU-minutes, the figure of commit 16b97aa, and 396.4 CPU-minutes of ngspice, 2.97 for each reference minute against 1.26 in the 68-minute two-core run of commit 6b0c727. The agreement bench's decks took 38 to 44 minutes of ngspice CPU a corner, so the old 40 minutes would have failed it again. The two-core run of commit ccacdd9 above did 3.04 CPU-minutes for each reference minute and took 223 minutes to its end, so on two cores of a host this slow CI cannot finish in 120 minutes; at the rate of the 68-minute run the same work comes to about 168 CPU-minutes of ngspice, 84 a core, an estimate and not a run.

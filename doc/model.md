@@ -105,7 +105,7 @@ The SNDR comes from an amplitude sweep of 65,536-clock records of a 3.05 kHz sin
 - Maximum stable amplitude (max_stable_dbfs, MSA) is the largest input at which the loop stays stable. Past it the integrators overload and the SNDR collapses. We take the highest level above the peak whose SNDR, and that of every level in between, stays within 6 dB of the peak. Note that with the harmonics in the band the SNDR falls by 6 dB from distortion a little before the loop overloads, so this MSA lies 1 to 2 dB below full scale, while the loop overloads only between 0 and +0.5 dBFS. The bench fails when the last level swept still does, because the overload then lies beyond the sweep.
 - Dynamic range (dynamic_range_db, DR) is the ratio of a sine at the MSA to the smallest sine that the modulator resolves, the one whose SNDR is 0 dB. That level is extrapolated at 1 dB per dB from −40 dBFS, so DR = MSA + 40 dB + SNDR(−40 dBFS). The bench fails unless the SNDR rises by 0.9 to 1.1 dB per dB from −40 to −20 dBFS.
 
-The design carries three noise steps: C1 doubled to 16 units a side with R1 halved, G2 at twice the tail current with R2 halved, the pair twice as wide and C2 doubled, and the quieter comparator (pair 20/0.5 µm near weak inversion, tail 1/0.5 µm, about 100 fF of MIM on each pair drain). Fitted parameters and SNDR on the four extracted cells with the estimated top routes, from the model bench through `signoff sim signoff/penny_gauge.toml model --corner ..` at each corner (2026-12-24, on the circuits of commit 0fc9cbc), which fits α1(x, d) beside the loop run (Input dependence of α1):
+The design carries three noise steps: C1 doubled to 16 units a side with R1 halved, G2 at twice the tail current with R2 halved, the pair twice as wide and C2 doubled, and the quieter comparator (pair 20/0.5 µm near weak inversion, tail 1/0.5 µm, about 100 fF of MIM on each pair drain). Fitted parameters and SNDR on the four extracted cells with the estimated top routes, from the model bench through `signoff sim signoff/penny_gauge.toml model --corner ..` at each corner (2026-12-24, on the circuits of commit 0fc9cbc), which fits α1(x, d) beside the loop run (Input dependence of α1); the clean-clone CI run of commit cbba4e2 gave the same figures:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
